@@ -1,0 +1,65 @@
+# Logarithmic amplifier
+
+CELLS := la_core la_stage la_muldiv la_out la_bias la_pwr
+CONFIG := signoff/logamp.toml
+BENCH ?= transfer
+CORNER ?= tt
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SEQ := build/seq/wake_seq.spice
+
+export TMPDIR ?= /tmp
+
+.PHONY: all build netlists seq transfer sim seq_sim test check signoff clean
+
+all: build
+
+build: netlists seq
+
+netlists: $(NETLISTS)
+
+# netlist a leaf with xschem in batch
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || (echo "error: $@ has no .subckt $*"; rm -f $@; exit 1)
+
+seq: $(SEQ)
+
+# synthesise the sequencer to kit cells and write it as SPICE
+build/seq/wake_seq.json: rtl/wake_seq.sv scripts/synth_seq.tcl
+	@mkdir -p build/seq
+	SEQ_OUT=build/seq yosys -q -l build/seq/synth.log -c scripts/synth_seq.tcl
+
+$(SEQ): build/seq/wake_seq.json scripts/seq_spice.tcl
+	tclsh scripts/seq_spice.tcl $< $(KIT_CELLS) $@
+
+# main job: the typical-corner transfer curve
+transfer: build
+	signoff sim $(CONFIG) transfer --corner tt
+	@cat build/signoff/logamp.sim.transfer/spec/transfer/tt/post.log 2>/dev/null || true
+
+# one bench at one corner while designing
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# self-checking RTL bench of the sequencer in Icarus
+seq_sim: rtl/wake_seq.sv tests/seq/wake_seq_tb.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o build/seq/wake_seq_tb.vvp rtl/wake_seq.sv tests/seq/wake_seq_tb.sv
+	vvp -n build/seq/wake_seq_tb.vvp | tee build/seq/wake_seq_tb.log
+	@grep -q '^failures = 0$$' build/seq/wake_seq_tb.log
+	@grep -q '^unknown_outputs = 0$$' build/seq/wake_seq_tb.log
+
+# measurement tests, closing on one 'N passed, N failed' line
+test: seq_sim
+	tclsh tests/all.tcl
+
+signoff: build
+	signoff run $(CONFIG)
+
+check: build test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+Whole IP: supply power at 30 nA after READY
+
+.include fixture_logamp.spice
+
+* supply, EN rising at 10 us
+Vdd vdd 0 {vdd}
+Vload vload 0 {vdd}
+Ven en_drive 0 pwl(0 0 10u 0 10.01u {vdd})
+Iin 0 iin dc 30n
+
+.control
+set wr_singlescale
+save i(Vdd) v(ready)
+tran 100n 400u
+let idd = -i(Vdd)
+wrdata wave.dat idd v(ready)
+.endc
+
+.end

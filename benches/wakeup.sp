@@ -1,0 +1,20 @@
+Whole IP: wake-up from power-down at 3 nA
+
+.include fixture_logamp.spice
+.include fixture_reference.spice
+
+* supply, EN rising at 10 us
+Vdd vdd 0 {vdd}
+Vload vload 0 {vdd}
+Ven en_drive 0 pwl(0 0 10u 0 10.01u {vdd})
+Iin 0 iin dc 3n
+Iin_ref 0 iin_ref dc 3n
+
+.control
+set wr_singlescale
+save i(Vsense) i(Vsense_ref) v(en) v(ready) v(xdut.restart) v(iin)
+tran 100n 1.01m
+wrdata wave.dat i(Vsense) i(Vsense_ref) v(en) v(ready) v(xdut.restart) v(iin)
+.endc
+
+.end

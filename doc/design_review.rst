@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the kit's model cards and Liberty and
+by arithmetic, with no simulation. A second review of the plan added three cases on start-up
+and wake-up. Each finding below is kept with the run that covers it. No requirement was eased.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - 1
+     - Multiplier-divider at ss_cold and 1.6 V. With M9 and M10 on VDD the common node of M11
+       and M12 needs an area ratio near 100 for 100 mV of headroom, and the slope factor
+       changes over that span of current density, which gives about 110 nA a decade. Mixed
+       device types make Iout go as a power of Ix / Iref.
+     - blocks function and conformance
+     - Four pfet_01v8_lvt units of one size at nearly equal current density, M9 and M10 on a
+       shared node s1 held below VDD by a diode carrying Iref + Ix, one power-down switch on
+       that node.
+     - muldiv bench at each corner, printing Iout / (Ib4 Ix / Iref) and VDD - V(s1);
+       transfer and function
+   * - 2
+     - Log stage at ff_hot. MB's gate sits 0.08 V to 0.16 V above its source at 1 nA, so an
+       nMOS sinking Ix from that node leaves saturation and reads high at 70 C only.
+     - risks slope tempco at ff_hot
+     - Ix and Iref are read at the follower's drain, where they are sourced from VDD, and the
+       shared source of MA and MB is lifted.
+     - operating points of every leaf at ss_cold and ff_hot; tempco at ff_hot
+   * - 3
+     - Wake-up at ss_cold and 3 nA. A restart that precharges MA's gate to a mid-scale level
+       makes MA sink about 30 nA while 3 nA refills 2 pF, so the input pin falls 0.4 V to 0.7 V.
+     - blocks wakeup
+     - During restart MA's gate is joined to MB's gate (no resistor current, MA sinks about
+       Ib2), the follower is off and a hold stack keeps the pin at its level.
+     - wakeup at ss_cold, printing V(IIN) when restart falls
+   * - 4
+     - Power-down at ff_hot, 2.0 V, 70 C. Off pMOS of minimum length leak about 1.4 nA a
+       micron, and one flip-flop leaks 2 nA to 3.4 nA.
+     - risks pd_current
+     - Ground-side nfet_01v8 series switches, a pfet_01v8_hvt header on the sequencer's rail,
+       long-channel always-on gates.
+     - pd at ff_hot; a leakage run of each leaf at ff_hot
+   * - 5
+     - A reversed WAKE bus, READY held high while powered down, or a READY glitch at power-up
+       passes every row, because no row reads READY on transistors.
+     - risks the ready flag
+     - wakeup and startup print ready_us; rows require one rising edge, after settling and
+       inside the window that WAKE sets; pd checks READY low and IOUT near 0; function reads
+       Iout only while READY is high.
+     - wakeup, startup and pd rows wakeup_ready_*, startup_ready_*, pd_ready_low, pd_output_off
+   * - 6
+     - Settling with the final value taken from the last 20 us of a 400 us run reads 170 us for
+       a tail whose true figure is 210 us, and a steady wrong state passes.
+     - false pass on wakeup and startup
+     - 1 ms runs, a drift check against the 20 us that end 200 us earlier, and the final value
+       taken from a DC reference of the same corner and input in the same run.
+     - tests/measure.test (settle-tail, settle-stuck); wakeup at ss_cold
+   * - 7
+     - WAKE below 21 raises READY too early, 2 raises it during restart, 0 or 31 can wrap.
+     - risks the ready flag
+     - WAKE clamped to at least 21, a saturating counter, READY set once until reset, restart
+       ended on its own count.
+     - make seq_sim at WAKE = 0, 1, 2, 20, 21, 24, 31 and changed mid-count
+   * - 8
+     - With Ib2 = 1 nA the output clips at 0 below 1 nA, so a model written as the ideal law
+       prints 0 dB for the range from 300 pA to 1 uA.
+     - printed figure would be false
+     - The model takes its clip from block benches.
+     - not built yet (model bench, pending)
+   * - 9
+     - A 10 GOhm shunt on the IB2 source shifts the intercept by up to 1.4 dB.
+     - risks intercept spread
+     - Bench bias sources have 100 GOhm to VSS.
+     - transfer at tt
+   * - 10
+     - At ss_cold and 1.6 V an nMOS restart switch cannot pass the multiplier's gate levels
+       near 1.1 V.
+     - risks wakeup
+     - Transmission gates for high levels.
+     - wakeup at ss_cold
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covering run
+   * - 1
+     - A start-up that leaves the multiplier's loop at zero current passes, because the final
+       value comes from the same run and is 0.
+     - Settling is measured against the DC output of the same corner and input, computed in
+       the same deck by a copy of the analog blocks with restart low; a run that does not end
+       within 2.47 nA of it prints its length.
+     - tests/measure.test (settle-stuck); startup and wakeup
+   * - 2
+     - After a supply ramp with 3 nA input and the pin at 0 V, READY rises before the output
+       is valid, since the pin is refilled by 3 nA alone.
+     - A weak pull-up of about 100 nA, which can only source, charges the pin during restart
+       up to the hold stack's level.
+     - startup_3n and its rows startup_low_input and startup_low_input_ready
+   * - 3
+     - On a 1 ms supply ramp restart and READY finish before VDD is usable.
+     - A supply detector in la_pwr holds the sequencer in reset and restart high until VDD
+       passes its threshold.
+     - startup_slow and its rows startup_slow_ready_once and startup_slow_ready_late

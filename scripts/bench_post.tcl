@@ -1,0 +1,201 @@
+# Figures of the benches from the data they write
+#
+# Usage: tclsh scripts/bench_post.tcl BENCH [FOLDER]
+# FOLDER defaults to $SIGNOFF_DIR; the supply comes from $SIGNOFF_VDD.
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+set full_scale 123.4e-9
+set band 2.47e-9
+
+proc figure {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}
+
+proc columns {rows index} {
+    set values {}
+    foreach row $rows { lappend values [lindex $row $index] }
+    return $values
+}
+
+proc supply {} {
+    if {![info exists ::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+    return $::env(SIGNOFF_VDD)
+}
+
+# ideal output, 15 nA x log2(Iin / 1 nA)
+proc ideal {input} {
+    expr {15e-9 * log($input / 1e-9) / log(2.0)}
+}
+
+proc transfer {folder} {
+    set rows [measure::read_table [file join $folder transfer.dat] 3]
+    set inputs [columns $rows 1]
+    set outputs [columns $rows 2]
+    puts "transfer curve"
+    puts [format "%10s %10s %10s" "Iin nA" "Iout nA" "ideal nA"]
+    foreach input $inputs output $outputs {
+        puts [format "%10.3f %10.3f %10.3f" [expr {$input * 1e9}] [expr {$output * 1e9}] \
+            [expr {[ideal $input] * 1e9}]]
+    }
+    set fit [measure::log_fit $inputs $outputs]
+    figure slope_na_dec [expr {[dict get $fit slope] * 1e9}]
+    figure intercept_db [dict get $fit intercept_db]
+    figure conformance_db [dict get $fit conformance_db]
+}
+
+proc tempco {folder} {
+    foreach celsius {0 27 70} {
+        set rows [measure::read_table [file join $folder tempco_$celsius.dat] 3]
+        set fit [measure::log_fit [columns $rows 1] [columns $rows 2]]
+        set slope($celsius) [dict get $fit slope]
+        figure slope_${celsius}c_na_dec [expr {$slope($celsius) * 1e9}]
+    }
+    set worst 0.0
+    foreach celsius {0 70} {
+        set deviation [expr {abs($slope($celsius) / $slope(27) - 1.0) * 100.0}]
+        set worst [expr {max($worst, $deviation)}]
+    }
+    figure slope_dev_pct $worst
+}
+
+# read a transient written as time followed by the named columns
+proc waveform {folder names} {
+    set rows [measure::read_table [file join $folder wave.dat] [expr {[llength $names] + 1}]]
+    set result [dict create time [columns $rows 0]]
+    set index 1
+    foreach name $names {
+        dict set result $name [columns $rows $index]
+        incr index
+    }
+    return $result
+}
+
+proc window_max {times values from to} {
+    set peak -1e99
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to && $value > $peak} { set peak $value }
+    }
+    return $peak
+}
+
+proc window_min {times values from to} {
+    set low 1e99
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to && $value < $low} { set low $value }
+    }
+    return $low
+}
+
+proc function {folder} {
+    set vdd [supply]
+    set wave [waveform $folder {iout ready}]
+    set times [dict get $wave time]
+    set inputs {3e-9 30e-9 300e-9}
+    set windows {{400e-6 420e-6} {600e-6 620e-6} {800e-6 820e-6}}
+    set outputs {}
+    set worst 0.0
+    foreach input $inputs window $windows {
+        lassign $window from to
+        set ready_low [window_min $times [dict get $wave ready] $from $to]
+        if {$ready_low < 0.9 * $vdd} {
+            puts "READY is low ([format %.3g $ready_low] V) while Iout is read at [format %.0f [expr {$from * 1e6}]] us, so no figure is given"
+            return
+        }
+        set output [measure::window_mean $times [dict get $wave iout] $from $to]
+        lappend outputs $output
+        set error [expr {abs($output - [ideal $input]) / $::full_scale * 100.0}]
+        set worst [expr {max($worst, $error)}]
+        puts [format "Iin %5.0f nA: Iout %.2f nA, ideal %.2f nA" [expr {$input * 1e9}] \
+            [expr {$output * 1e9}] [expr {[ideal $input] * 1e9}]]
+    }
+    figure slope_na_dec [expr {[dict get [measure::log_fit $inputs $outputs] slope] * 1e9}]
+    figure error_pct_fs $worst
+}
+
+proc power {folder} {
+    set vdd [supply]
+    set wave [waveform $folder {idd ready}]
+    set times [dict get $wave time]
+    set ready_low [window_min $times [dict get $wave ready] 300e-6 400e-6]
+    figure power_ready [expr {$ready_low >= 0.9 * $vdd ? 1 : 0}] %d
+    if {$ready_low < 0.9 * $vdd} {
+        puts "READY is low during the averaging window, so no power figure is given"
+        return
+    }
+    set current [measure::window_mean $times [dict get $wave idd] 300e-6 400e-6]
+    figure idd_na [expr {$current * 1e9}]
+    figure power_uw [expr {$current * $vdd * 1e6}]
+}
+
+proc pd {folder} {
+    set wave [waveform $folder {idd ready iout}]
+    set times [dict get $wave time]
+    set current [measure::window_mean $times [dict get $wave idd] 50e-6 150e-6]
+    set magnitude {}
+    foreach value [dict get $wave iout] { lappend magnitude [expr {abs($value)}] }
+    figure idd_na [expr {$current * 1e9}]
+    figure ready_max_v [window_max $times [dict get $wave ready] 0 150e-6]
+    figure iout_pd_na [expr {[measure::window_mean $times $magnitude 50e-6 150e-6] * 1e9}]
+}
+
+# settling and READY of a wake-up or a supply ramp
+proc settle {folder} {
+    set vdd [supply]
+    set wave [waveform $folder {iout reference control ready restart iin}]
+    set times [dict get $wave time]
+    set start [measure::crossing $times [dict get $wave control] [expr {$vdd / 2}] rise]
+    if {$start eq ""} {
+        error "the control input never crosses [expr {$vdd / 2}] V"
+    }
+    set final [lindex [dict get $wave reference] end]
+    set result [measure::settle_time $times [dict get $wave iout] $start $::band final $final]
+    if {![dict get $result settled]} {
+        puts "output has not settled: [dict get $result reason]"
+    }
+    puts [format "final value from the DC reference: %.3f nA" [expr {$final * 1e9}]]
+    set settle [expr {[dict get $result time] * 1e6}]
+    figure settle_us $settle
+    set ready [measure::crossing $times [dict get $wave ready] [expr {$vdd / 2}] rise $start]
+    set rises [measure::count_crossings $times [dict get $wave ready] [expr {$vdd / 2}] rise]
+    figure ready_rises $rises %d
+    if {$ready eq ""} {
+        puts "READY never rises"
+    } else {
+        set ready_us [expr {($ready - $start) * 1e6}]
+        figure ready_us $ready_us
+        figure ready_margin_us [expr {$ready_us - $settle}]
+    }
+    set release [measure::crossing $times [dict get $wave restart] [expr {$vdd / 2}] fall $start]
+    if {$release eq ""} {
+        puts "restart never falls"
+    } else {
+        figure restart_us [expr {($release - $start) * 1e6}]
+        set pin {}
+        foreach time $times value [dict get $wave iin] {
+            if {$time >= $release} { set pin $value; break }
+        }
+        figure iin_at_restart_v $pin
+    }
+}
+
+lassign $argv bench folder
+if {$folder eq ""} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "usage: bench_post.tcl BENCH [FOLDER] (or set SIGNOFF_DIR)"
+        exit 2
+    }
+    set folder $env(SIGNOFF_DIR)
+}
+set procedures {transfer transfer tempco tempco function function power power pd pd
+    wakeup settle startup settle startup_3n settle startup_slow settle}
+if {![dict exists $procedures $bench]} {
+    puts stderr "unknown bench $bench"
+    exit 2
+}
+if {[catch {[dict get $procedures $bench] $folder} message]} {
+    puts stderr "error: $message"
+    exit 1
+}

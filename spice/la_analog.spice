@@ -1,0 +1,23 @@
+* Logarithmic amplifier, analog blocks
+
+.subckt la_analog iin iout ib2 ib4 en en_b restart restart_b vdd vss
+
+* log devices and resistor array
+Xcore iin ga_in gb_in nb_in vs_in ia_ref ga_ref gb_ref nb_ref vs_ref vss la_core
+
+* input stage
+Xstage_in iin ga_in gb_in nb_in vs_in ix en en_b restart restart_b vdd vss la_stage
+
+* reference stage, kept running through restart so Iref is valid when it ends
+Xstage_ref ia_ref ga_ref gb_ref nb_ref vs_ref iref en en_b vss vdd vdd vss la_stage
+
+* multiplier-divider, its s2 loop closed at the fb wire
+Xmuldiv ix iref ib4m ib4m im en en_b restart restart_b vdd vss la_muldiv
+
+* output mirror
+Xout im iout en en_b vdd vss la_out
+
+* bias copies and restart pull-up
+Xbias ib2 ib4 nb_in ia_ref nb_ref gb_in gb_ref iin ib4m en en_b restart restart_b vdd vss la_bias
+
+.ends la_analog
