@@ -38,11 +38,9 @@ module wake_seq (
   end
 
   // raise ready once, held until the next reset
-  // It rises on the edge that brings count to target - 1, so that a first edge lost to
-  // the flip-flops' reset recovery still lands inside the window that WAKE sets.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                             ready <= 1'b0;
-    else if (run && count >= target - 5'd2) ready <= 1'b1;
+    else if (run && count >= target - 5'd1) ready <= 1'b1;
   end
 
 endmodule

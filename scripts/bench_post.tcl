@@ -141,6 +141,20 @@ proc pd {folder} {
     figure iout_pd_na [expr {[measure::window_mean $times $magnitude 50e-6 150e-6] * 1e9}]
 }
 
+# supply current of each leaf with EN low
+proc leakage {folder} {
+    set leaves {stage_in stage_ref muldiv out bias pwr}
+    set wave [waveform $folder $leaves]
+    set times [dict get $wave time]
+    set total 0.0
+    foreach leaf $leaves {
+        set current [measure::window_mean $times [dict get $wave $leaf] 50e-6 150e-6]
+        set total [expr {$total + $current}]
+        figure leak_${leaf}_na [expr {$current * 1e9}]
+    }
+    figure leak_total_na [expr {$total * 1e9}]
+}
+
 # settling and READY of a wake-up or a supply ramp
 proc settle {folder} {
     set vdd [supply]
@@ -189,7 +203,7 @@ if {$folder eq ""} {
     }
     set folder $env(SIGNOFF_DIR)
 }
-set procedures {transfer transfer tempco tempco function function power power pd pd
+set procedures {transfer transfer tempco tempco function function power power pd pd leakage leakage
     wakeup settle startup settle startup_3n settle startup_slow settle}
 if {![dict exists $procedures $bench]} {
     puts stderr "unknown bench $bench"

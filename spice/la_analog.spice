@@ -8,8 +8,9 @@ Xcore iin ga_in gb_in nb_in vs_in ia_ref ga_ref gb_ref nb_ref vs_ref vss la_core
 * input stage
 Xstage_in iin ga_in gb_in nb_in vs_in ix en en_b restart restart_b vdd vss la_stage
 
-* reference stage, kept running through restart so Iref is valid when it ends
-Xstage_ref ia_ref ga_ref gb_ref nb_ref vs_ref iref en en_b vss vdd vdd vss la_stage
+* reference stage, kept running through restart so Iref is valid when it ends;
+* its restart input follows en_b, so its header opens only in power-down
+Xstage_ref ia_ref ga_ref gb_ref nb_ref vs_ref iref en en_b en_b en vdd vss la_stage
 
 * multiplier-divider, its s2 loop closed at the fb wire
 Xmuldiv ix iref ib4m ib4m im en en_b restart restart_b vdd vss la_muldiv

@@ -17,6 +17,7 @@ C {devices/opin.sym} -400 320 0 0 {name=p9 lab=restart_b}
 C {devices/opin.sym} -400 360 0 0 {name=p10 lab=ready}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vss}
+T {Logic gates: nfet 0.42/1 and pfet 0.84/1, drivers 1/0.5 and 2/0.5. Long L keeps the always-on leakage low.} -400 520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNEN1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 lab=en_n}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=en}
@@ -58,7 +59,7 @@ C {devices/lab_pin.sym} 2460 -30 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l30 lab=vdd_seq}
 C {devices/lab_pin.sym} 2460 30 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 2460 0 0 1 {name=l32 lab=vss}
-T {decoupling: about 3.4 pF in all} 2380 50 0 0 0.2 0.2 {}
+T {decoupling: about 3.2 pF in all} 2380 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MCD2 W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 210 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 180 240 0 0 {name=l34 lab=vdd_seq}
@@ -130,7 +131,7 @@ C {devices/lab_pin.sym} 1820 450 0 1 {name=l85 lab=det_t}
 C {devices/lab_pin.sym} 1780 480 0 0 {name=l86 lab=det_a}
 C {devices/lab_pin.sym} 1820 510 0 1 {name=l87 lab=det_a}
 C {devices/lab_pin.sym} 1820 480 0 1 {name=l88 lab=vdd}
-T {long L: trip near ZTC} 1740 530 0 0 0.2 0.2 {}
+T {long L: least corner spread} 1740 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 480 0 0 {name=MP1_2 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 450 0 1 {name=l89 lab=det_t}
 C {devices/lab_pin.sym} 2100 480 0 0 {name=l90 lab=det_a}
@@ -267,7 +268,7 @@ C {devices/lab_pin.sym} 540 1410 0 1 {name=l189 lab=vdd}
 C {devices/lab_pin.sym} 500 1440 0 0 {name=l190 lab=delay}
 C {devices/lab_pin.sym} 540 1470 0 1 {name=l191 lab=vdd}
 C {devices/lab_pin.sym} 540 1440 0 1 {name=l192 lab=vdd}
-T {pMOS cap: inverted over the whole ramp} 460 1490 0 0 0.2 0.2 {}
+T {pMOS caps with RD: about 5 us} 460 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1440 0 0 {name=MCX2 W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1410 0 1 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 820 1440 0 0 {name=l194 lab=delay}

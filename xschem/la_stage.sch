@@ -189,3 +189,15 @@ C {devices/lab_pin.sym} 2820 580 0 1 {name=l118 lab=vss}
 C {devices/capa.sym} 2900 550 0 0 {name=CW_ix value=5f}
 C {devices/lab_pin.sym} 2900 520 0 1 {name=l119 lab=ix}
 C {devices/lab_pin.sym} 2900 580 0 1 {name=l120 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 0 0 0 {name=MKA W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -30 0 1 {name=l201 lab=ga}
+C {devices/lab_pin.sym} 3080 0 0 0 {name=l202 lab=en_b}
+C {devices/lab_pin.sym} 3120 30 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 3120 0 0 1 {name=l204 lab=vss}
+T {holds MA off in power-down: leakage into ga and gb would turn MA and MB on} 3145 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 150 0 0 {name=MKB W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 120 0 1 {name=l205 lab=gb}
+C {devices/lab_pin.sym} 3080 150 0 0 {name=l206 lab=en_b}
+C {devices/lab_pin.sym} 3120 180 0 1 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 3120 150 0 1 {name=l208 lab=vss}
+T {holds MB off in power-down} 3145 185 0 0 0.2 0.2 {}

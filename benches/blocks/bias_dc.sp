@@ -67,6 +67,7 @@ foreach span 0 1 2
 end
 
 * pull-up on during restart
+echo "mid-range with restart high"
 alterparam span=1
 reset
 alter vrs dc=$&vdd

@@ -27,6 +27,7 @@ Vm4 ib4m 0 {vdd - 0.8}
 Xbias ib2 ib4 nb_in ia_ref nb_ref gb_in gb_ref ipu ib4m en en_b restart restart_b vdd 0 la_bias
 
 .control
+echo "operating point with EN low"
 op
 let idd_na = -i(vdd)*1e9
 let ipu_leak_pa = i(vpu)*1e12

@@ -33,6 +33,7 @@ Xbias ib2 ib4 nb_in ia_ref nb_ref gb_in gb_ref ipu ib4m en en_b restart restart_
 .option method=gear
 .tran 20n 150u
 .control
+echo "running EN rising at 10 us, restart falling at 40 us"
 run
 let ten = 10u
 
@@ -58,10 +59,8 @@ meas tran pg2_on find v(xbias.pg2) at=150u
 meas tran pg4_on find v(xbias.pg4) at=150u
 meas tran ipu_restart_na find i(vpu) at=39u
 meas tran nb_in_end_na find i(vnb) at=150u
-meas tran idd_off_na avg i(vdd) from=1u to=9u
-let idd_off_na = -idd_off_na*1e9
 let ipu_restart_na = ipu_restart_na*1e9
 let nb_in_end_na = nb_in_end_na*1e9
-print pg2_off pg2_on pg4_off pg4_on ipu_restart_na nb_in_end_na idd_off_na
+print pg2_off pg2_on pg4_off pg4_on ipu_restart_na nb_in_end_na
 .endc
 .end

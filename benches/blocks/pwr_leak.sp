@@ -32,6 +32,7 @@ Vm4 ib4m 0 {vdd - 0.8}
 Xbias ib2 ib4 nb_in ia_ref nb_ref gb_in gb_ref ipu ib4m en_a en_b restart restart_b vdd_bias 0 la_bias
 
 .control
+echo "operating point with EN low"
 op
 let pwr_na = -i(vdp)*1e9
 let header_na = v(vdd_seq)/90e6*1e9

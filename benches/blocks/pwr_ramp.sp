@@ -23,6 +23,7 @@ Xpwr en restart_seq ready_seq vdd_seq rst_n_seq en_a en_b restart restart_b read
 .option method=gear
 .tran 100n 1.2m
 .control
+echo "running the 1 ms supply ramp"
 run
 
 * supply level at each control edge

@@ -28,6 +28,7 @@ Xpwr en restart_seq ready_seq vdd_seq rst_n_seq en_a en_b restart restart_b read
 .option method=gear
 .tran 10n 80u
 .control
+echo "running EN rising at 5 us and falling at 60 us"
 run
 let vsup = v(vdd)[0]
 let half = vsup/2

@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and the fix that was made.
+
+Log stage
+---------
+
+Diode-connected source lift
+   A diode-connected lift on the shared source of MA and MB spread from 0.05 V (ff_hot,
+   3 nA) to 0.36 V (ss_cold, 300 nA) and pushed the IIN pin to 1.39 V at ss_cold.
+   The lift is now MV, a device of 1/100 of MA's W/L on MA's gate, which holds the source
+   at U_T ln 100 (0.14 V to 0.21 V at every corner and input).
+
+pMOS follower on the B side
+   A pMOS source follower with its gate on nb puts nb below gb, which left MB with only
+   30 mV to 40 mV of drain-source voltage. A level-shifting nMOS follower (MS) now drives the
+   pMOS follower, and nb sits near the IIN pin.
+
+Hold stack switched at the bottom
+   With its switch at the ground end, the released hold stack kept charging its floating
+   nodes from the pin for hundreds of microseconds and showed as a slow creep of Iref.
+   The switches are now pMOS devices between the pin and the stack.
+
+Power-down current through the log devices
+   With EN low, leakage into ga and gb had no path to ground, so both gates floated up to
+   VDD. MB then conducted from nb (parked high by MKN) into the shared source and out
+   through MA into the input pin's hold stack: 455 nA from VDD at ff_hot. The clamps MKA
+   and MKB now hold ga and gb at VSS while EN is low (0.03 nA for the stage).
+
+Reference stage header always on
+   The reference stage had its restart input tied low, so its header stayed on in
+   power-down and 3.2 uA flowed from VDD through the follower into the ga clamp at ff_hot.
+   Its restart input now follows en_b, so the header opens in power-down only and the
+   stage still runs through the input stage's restart.
+
+Loop-gain break at ga
+   The IIN loop also closes through vs, because MV's gate is on ga, so a break at the ga
+   wire alone showed no crossover. The stability bench breaks the IIN loops at the wire
+   between la_core and la_stage on the pin node instead.
+
+Multiplier and bias
+-------------------
+
+Multiplier gates left at VDD in power-down
+   The four translinear gates add up to about 500 um2. From VDD the reference stage's
+   12.5 nA had slewed them only halfway by the end of a 30 us restart. They are now held low
+   in power-down, so the diodes charge them up, and Iout sits near Ib4 about 20 us after EN.
+
+Boost of the 1 nA chain
+   A start-up boost brought the 1 nA copy of IB2 up in 245 us instead of 616 us to 800 us
+   after IB2 itself starts, but disturbed IB4 as it switched off, so it was removed. The
+   IB2 chain has no switch and stays on through power-down instead.
+
+Sequencer
+---------
+
+Flip-flops in the transient runs
+   With a pulse clock of 10 ns edges, the solver stepped across the edges in steps of
+   several nanoseconds and landed the kit's flip-flops in wrong states: the counter ran
+   fast, and at one edge every register reset at once with rst_n high. The floating stack
+   nodes inside the flip-flops sat at mid-rail with no DC path. The whole-IP benches now
+   drive the clock with a repeated PWL that has a vertex every 0.5 ns through each edge and
+   set rshunt to 1e12 Ohm. With both, the gate-level counter matches the RTL edge for edge.
+   The same fault had made a lone dfrtp_1 seem to miss a rising edge that came less than
+   about 1.5 us after its reset was released. With the fix it takes an edge 0.5 us after
+   the release, so the RTL keeps READY on the edge that brings the count to WAKE.
+
+Testbenches
+-----------
+
+DC reference sharing the bias pins
+   The copy of the analog blocks that gives the settling benches their DC reference was
+   first connected to the same IB2 and IB4 sources as the device under test, so each took
+   part of the bias current and the reference read 19.8 nA instead of 23.1 nA at 3 nA.
+   The reference copy now has its own bias sources.
