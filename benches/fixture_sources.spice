@@ -3,21 +3,32 @@
 * EN and the 100 kHz clock through 1 kOhm with 10 ns edges
 Ren en_drive en 1k
 Rclk clk_drive clk 1k
-* The clock is a repeated PWL with a vertex every 0.5 ns through each 10 ns edge. The
-* vertices hold the time step short across the edges, and rshunt gives the floating stack
-* nodes inside the kit's flip-flops a DC path: without both, the solver takes steps that land
-* the flip-flops in wrong states.
+* The clock edge is a stack of 20 pulse sources, each rising 1/20 of the swing in 0.5 ns,
+* so every 10 ns edge carries a breakpoint every 0.5 ns in every period. Those breakpoints
+* hold the time step short across the edges, and rshunt gives the floating stack nodes inside
+* the kit's flip-flops a DC path: without both, the solver takes steps that land the
+* flip-flops in wrong states. A repeated PWL loses its breakpoints after the first period.
 .option rshunt=1e12
-Vclk clk_drive 0 pwl(
-+ 0 0 5u 0 5.0005u {0.05*vdd} 5.0010u {0.10*vdd} 5.0015u {0.15*vdd} 5.0020u {0.20*vdd}
-+ 5.0025u {0.25*vdd} 5.0030u {0.30*vdd} 5.0035u {0.35*vdd} 5.0040u {0.40*vdd} 5.0045u {0.45*vdd} 5.0050u {0.50*vdd}
-+ 5.0055u {0.55*vdd} 5.0060u {0.60*vdd} 5.0065u {0.65*vdd} 5.0070u {0.70*vdd} 5.0075u {0.75*vdd} 5.0080u {0.80*vdd}
-+ 5.0085u {0.85*vdd} 5.0090u {0.90*vdd} 5.0095u {0.95*vdd} 5.0100u {vdd} 10u {vdd} 10.0005u {0.95*vdd}
-+ 10.0010u {0.90*vdd} 10.0015u {0.85*vdd} 10.0020u {0.80*vdd} 10.0025u {0.75*vdd} 10.0030u {0.70*vdd} 10.0035u {0.65*vdd}
-+ 10.0040u {0.60*vdd} 10.0045u {0.55*vdd} 10.0050u {0.50*vdd} 10.0055u {0.45*vdd} 10.0060u {0.40*vdd} 10.0065u {0.35*vdd}
-+ 10.0070u {0.30*vdd} 10.0075u {0.25*vdd} 10.0080u {0.20*vdd} 10.0085u {0.15*vdd} 10.0090u {0.10*vdd} 10.0095u {0.05*vdd}
-+ 10.0100u 0 15u 0
-+ r=5u)
+Vclk1 clk_step1 0 pulse(0 {vdd/20} 5.0000u 0.5n 0.5n 4.9995u 10u)
+Vclk2 clk_step2 clk_step1 pulse(0 {vdd/20} 5.0005u 0.5n 0.5n 4.9995u 10u)
+Vclk3 clk_step3 clk_step2 pulse(0 {vdd/20} 5.0010u 0.5n 0.5n 4.9995u 10u)
+Vclk4 clk_step4 clk_step3 pulse(0 {vdd/20} 5.0015u 0.5n 0.5n 4.9995u 10u)
+Vclk5 clk_step5 clk_step4 pulse(0 {vdd/20} 5.0020u 0.5n 0.5n 4.9995u 10u)
+Vclk6 clk_step6 clk_step5 pulse(0 {vdd/20} 5.0025u 0.5n 0.5n 4.9995u 10u)
+Vclk7 clk_step7 clk_step6 pulse(0 {vdd/20} 5.0030u 0.5n 0.5n 4.9995u 10u)
+Vclk8 clk_step8 clk_step7 pulse(0 {vdd/20} 5.0035u 0.5n 0.5n 4.9995u 10u)
+Vclk9 clk_step9 clk_step8 pulse(0 {vdd/20} 5.0040u 0.5n 0.5n 4.9995u 10u)
+Vclk10 clk_step10 clk_step9 pulse(0 {vdd/20} 5.0045u 0.5n 0.5n 4.9995u 10u)
+Vclk11 clk_step11 clk_step10 pulse(0 {vdd/20} 5.0050u 0.5n 0.5n 4.9995u 10u)
+Vclk12 clk_step12 clk_step11 pulse(0 {vdd/20} 5.0055u 0.5n 0.5n 4.9995u 10u)
+Vclk13 clk_step13 clk_step12 pulse(0 {vdd/20} 5.0060u 0.5n 0.5n 4.9995u 10u)
+Vclk14 clk_step14 clk_step13 pulse(0 {vdd/20} 5.0065u 0.5n 0.5n 4.9995u 10u)
+Vclk15 clk_step15 clk_step14 pulse(0 {vdd/20} 5.0070u 0.5n 0.5n 4.9995u 10u)
+Vclk16 clk_step16 clk_step15 pulse(0 {vdd/20} 5.0075u 0.5n 0.5n 4.9995u 10u)
+Vclk17 clk_step17 clk_step16 pulse(0 {vdd/20} 5.0080u 0.5n 0.5n 4.9995u 10u)
+Vclk18 clk_step18 clk_step17 pulse(0 {vdd/20} 5.0085u 0.5n 0.5n 4.9995u 10u)
+Vclk19 clk_step19 clk_step18 pulse(0 {vdd/20} 5.0090u 0.5n 0.5n 4.9995u 10u)
+Vclk20 clk_drive clk_step19 pulse(0 {vdd/20} 5.0095u 0.5n 0.5n 4.9995u 10u)
 
 * bias sources, 100 GOhm and 0.2 pF
 Iib2 0 ib2 dc 1n
