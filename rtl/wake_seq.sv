@@ -37,10 +37,10 @@ module wake_seq (
     else if (run && count >= 5'd1) restart <= 1'b0;
   end
 
-  // raise ready once, held until the next reset
+  // raise ready once, on the edge after target edges since the reset release
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                             ready <= 1'b0;
-    else if (run && count >= target - 5'd1) ready <= 1'b1;
+    else if (run && count >= target - 5'd2) ready <= 1'b1;
   end
 
 endmodule

@@ -82,7 +82,7 @@ module wake_seq_tb;
     repeat (40) @(posedge clk);
     #2;
     expect_equal($sformatf("wake %0d restart falls at edge", value), restart_edge, 4);
-    expect_equal($sformatf("wake %0d ready rises at edge", value), ready_edge, target + 2);
+    expect_equal($sformatf("wake %0d ready rises at edge", value), ready_edge, target + 1);
     expect_equal($sformatf("wake %0d ready rises once", value), ready_rises, 1);
     expect_equal($sformatf("wake %0d ready held", value), int'(ready), 1);
   endtask
@@ -115,9 +115,9 @@ module wake_seq_tb;
     static_case(5'd21);
     static_case(5'd24);
     static_case(5'd31);
-    moving_case(5'd31, 20, 5'd24, 26);
+    moving_case(5'd31, 20, 5'd24, 25);
     moving_case(5'd31, 27, 5'd22, 28);
-    moving_case(5'd31, 10, 5'd0, 23);
+    moving_case(5'd31, 10, 5'd0, 22);
 
     // reset mid-count must clear ready and raise restart at once
     start_run(5'd24, 500.0);
