@@ -11,7 +11,7 @@ SEQ := build/seq/wake_seq.spice
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build netlists seq transfer sim seq_sim test check signoff clean
+.PHONY: all build netlists seq transfer sim seq_sim test check signoff clean plots
 
 all: build
 
@@ -63,3 +63,7 @@ check: build test signoff
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last full sign-off run
+plots:
+	tclsh scripts/plots.tcl build/signoff/logamp/spec doc/plots

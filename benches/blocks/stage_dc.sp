@@ -3,7 +3,7 @@ Log stage DC transfer and operating points
 * devices under test
 Xcore iin ga_in gb_in nb_in vs_in ia_ref ga_ref gb_ref nb_ref vs_ref 0 la_core
 Xin iin ga_in gb_in nb_in vs_in ix en en_b restart restart_b vdd 0 la_stage
-Xref ia_ref ga_ref gb_ref nb_ref vs_ref iref en en_b 0 vdd vdd 0 la_stage
+Xref ia_ref ga_ref gb_ref nb_ref vs_ref iref en en_b en_b en vdd 0 la_stage
 
 * supply and controls, running
 Vdd vdd 0 {vdd}

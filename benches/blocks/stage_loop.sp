@@ -3,7 +3,7 @@ Log stage loop gain
 * devices under test, each loop opened by a probe between the cells
 Xcore ia_in_c ga_in gb_in_c nb_in vs_in ia_ref_c ga_ref gb_ref_c nb_ref vs_ref 0 la_core
 Xin ia_in_s ga_in gb_in_s nb_in vs_in ix en en_b restart restart_b vdd 0 la_stage
-Xref ia_ref_s ga_ref gb_ref_s nb_ref vs_ref iref en en_b 0 vdd vdd 0 la_stage
+Xref ia_ref_s ga_ref gb_ref_s nb_ref vs_ref iref en en_b en_b en vdd 0 la_stage
 
 * supply and controls, running
 .param iin_dc=30n voltage=1

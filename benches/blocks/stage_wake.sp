@@ -3,7 +3,7 @@ Log stage wake-up from power-down
 * devices under test
 Xcore iin ga_in gb_in nb_in vs_in ia_ref ga_ref gb_ref nb_ref vs_ref 0 la_core
 Xin iin ga_in gb_in nb_in vs_in ix en en_b restart restart_b vdd_stage 0 la_stage
-Xref ia_ref ga_ref gb_ref nb_ref vs_ref iref en en_b 0 vdd_stage vdd_stage 0 la_stage
+Xref ia_ref ga_ref gb_ref nb_ref vs_ref iref en en_b en_b en vdd_stage 0 la_stage
 
 * supply, with the stages on their own meter
 .param t_en=20u t_restart=30u iin_dc=3n
