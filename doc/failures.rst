@@ -52,6 +52,20 @@ Boost of the 1 nA chain
    after IB2 itself starts, but disturbed IB4 as it switched off, so it was removed. The
    IB2 chain has no switch and stays on through power-down instead.
 
+Slow 1 nA mirror after a supply ramp
+   The 1 nA copy of IB2 came from a pMOS diode carrying 1 nA on about 2 pF of gate. After a
+   10 us supply ramp that node took about 400 us to settle, and the output sat at 171 nA
+   until then (startup 440 us at tt). The diode now carries 10 nA in ten units against one
+   output unit, fed by twenty units of the IB2 copy, so the node settles in a few
+   microseconds. A first try with wider devices instead of units read 2.6 nA, because
+   narrow and wide devices do not match, and was replaced by unit devices.
+
+Power-down current of the bias copies
+   Nineteen of the twenty IB2 copy units open in power-down. With all twenty on one node the
+   one unit left on carried the current of all twenty (10 nA), so the kept-warm unit now has
+   its own node. The follower bias outputs had no switch, and with the stages' gb clamps they
+   drew 2 nA in power-down; nMOS switches now open them.
+
 Sequencer
 ---------
 
