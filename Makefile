@@ -11,7 +11,7 @@ SEQ := build/seq/wake_seq.spice
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build netlists seq transfer sim seq_sim test check signoff clean plots
+.PHONY: all build netlists seq transfer sim seq_sim test check signoff clean plots blocks
 
 all: build
 
@@ -63,6 +63,14 @@ check: build test signoff
 
 clean:
 	rm -rf build
+
+# block benches with operating points, at the two extreme corners
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+blocks: build
+	@for bench in $(BLOCK_BENCHES); do for corner in ss_cold ff_hot; do \
+	  echo "block bench $$bench at $$corner"; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --out build/blocks/$$bench.$$corner || exit 1; \
+	done; done
 
 # datasheet plots from the last full sign-off run
 plots:

@@ -14,7 +14,7 @@ Iin_ref 0 iin_ref dc 30n
 .control
 set wr_singlescale
 save i(Vsense) i(Vsense_ref) v(vdd) v(ready) v(xdut.restart) v(iin)
-tran 100n 2.3m
+tran 100n 1.7m
 wrdata wave.dat i(Vsense) i(Vsense_ref) v(vdd) v(ready) v(xdut.restart) v(iin)
 .endc
 

@@ -41,10 +41,11 @@ foreach corner {tt ss_cold ff_hot} {
     lappend series "'[file join $out transfer_$corner.txt]' using 1:2 with linespoints title '$corner'"
 }
 lappend series "15*log(x)/log(2) with lines dashtype 2 lc rgb 'black' title '15 nA log2(Iin / 1 nA)'"
-gnuplot "set terminal pngcairo size 640,420 font ',10'
+gnuplot "set terminal pngcairo size 640,420 font ',10' noenhanced
 set output '[file join $out transfer.png]'
 set logscale x
 set xrange \[3:300\]
+set xtics (3, 10, 30, 100, 300)
 set xlabel 'Iin (nA)'
 set ylabel 'Iout (nA)'
 set key top left
@@ -56,13 +57,14 @@ plot [join $series {, }]"
 set data [file join $run wakeup ss_cold wave.dat]
 puts "reading $data"
 extract $data [file join $out wakeup.txt] {0 1 2 4 5} {1e6 1e9 1e9 1 1}
-gnuplot "set terminal pngcairo size 640,420 font ',10'
+gnuplot "set terminal pngcairo size 640,420 font ',10' noenhanced
 set output '[file join $out wakeup.png]'
 set xlabel 'time (us)'
 set ylabel 'Iout (nA)'
 set y2label 'READY, restart (V)'
 set y2tics
 set xrange \[0:400\]
+set yrange \[-10:150\]
 set key top right
 set grid
 set title 'Wake-up at ss_cold, 3 nA, schematic, wakeup bench'

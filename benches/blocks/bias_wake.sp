@@ -31,7 +31,7 @@ Vm4 ib4m 0 {vdd - 0.8}
 Xbias ib2 ib4 nb_in ia_ref nb_ref gb_in gb_ref ipu ib4m en en_b restart restart_b vdd 0 la_bias
 
 .option method=gear
-.tran 20n 150u
+.tran 20n 600u
 .control
 echo "running EN rising at 10 us, restart falling at 40 us"
 run
@@ -55,10 +55,10 @@ print nb_in_settle_us ia_ref_settle_us nb_ref_settle_us ib4m_settle_us
 * levels before EN and at the end
 meas tran pg2_off find v(xbias.pg2) at=9u
 meas tran pg4_off find v(xbias.pg4) at=9u
-meas tran pg2_on find v(xbias.pg2) at=150u
-meas tran pg4_on find v(xbias.pg4) at=150u
+meas tran pg2_on find v(xbias.pg2) at=590u
+meas tran pg4_on find v(xbias.pg4) at=590u
 meas tran ipu_restart_na find i(vpu) at=39u
-meas tran nb_in_end_na find i(vnb) at=150u
+meas tran nb_in_end_na find i(vnb) at=590u
 let ipu_restart_na = ipu_restart_na*1e9
 let nb_in_end_na = nb_in_end_na*1e9
 print pg2_off pg2_on pg4_off pg4_on ipu_restart_na nb_in_end_na

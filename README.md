@@ -70,7 +70,57 @@ While designing, `make sim BENCH=wakeup CORNER=ss_cold` runs one bench at one co
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (xschem netlists with estimated wire loads), simulated by
+`signoff run signoff/logamp.toml` in `.ci/run` on a fresh clone on 2026-12-23. The row of the
+specification applies at the corner named in brackets; the other corners are printed by the
+same bench. The intercept spread over 30 fixed-seed mismatch samples at tt is 1.52 dB at
+3 sigma (limit 4 dB). Nothing here comes from an extracted layout or from a model: la_core is
+not drawn yet, and the real-number model is not written yet.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Log conformance, 3 nA to 300 nA | at most 1.5 dB | 0.169 dB | 0.166 dB | 0.269 dB | transfer |
+| Slope per decade (analog blocks, DC) |  | 48.5 nA | 49.3 nA | 48.7 nA | transfer |
+| Intercept (nominal) | within ±4 dB (3σ of mismatch at tt: 1.52 dB) | 0.159 dB | 0.355 dB | 0.289 dB | transfer |
+| Slope change, 0 C and 70 C against 27 C | at most 3 % | 1.22 % | 1.66 % | 0.527 % | tempco |
+| Supply power at 30 nA (tt row) | at most 4 uW | 0.96 uW | 0.715 uW | 1.44 uW | power |
+| Supply current with EN low (ff_hot row) | at most 20 nA | 3.08 nA | 2.83 nA | 3.4 nA | pd |
+| Wake-up at 3 nA to within 2.47 nA (ss_cold row) | at most 200 us | 89.7 us | 99.9 us | 95.7 us | wakeup |
+| Whole-IP slope per decade (tt row) | 47.3 nA to 52.3 nA | 48.7 nA | 49.5 nA | 48.9 nA | function |
+| Whole-IP error at 3, 30, 300 nA | at most 10 % of 123.4 nA | 2.66 % | 1.53 % | 2.42 % | function |
+| Worst phase margin of every loop | at least 45 deg | 72.1 deg | 71.5 deg | 72.8 deg | stability |
+| Supply ramp in 10 us, 30 nA | at most 200 us | 166 us | 160 us | 181 us | startup |
+| Supply ramp in 10 us, 3 nA, pin from 0 V | at most 200 us | 94.2 us | 108 us | 100 us | startup_3n |
+| READY after EN, WAKE = 24 | 242 us to 270 us | 245 us | 255 us | 245 us | wakeup |
+| READY after a 10 us supply ramp | 242 us to 270 us | 249 us | 259 us | 249 us | startup |
+| READY margin after settling, 1 ms supply ramp | at least 0 us | 198 us | 197 us | 199 us | startup_slow |
+| V(IIN) when restart falls, 3 nA | printed | 1.04 V | 1.13 V | 0.933 V | wakeup |
+
+The CPU time of each run, one ngspice thread each, is taken from the run folders of the same
+sign-off run. That whole CI run took 31 minutes on 8 cores, 19 minutes of them in the spec
+check and 6 minutes in the planted faults. The 1 ms supply-ramp bench has since been cut from
+2.3 ms to 1.7 ms of simulated time, which the next run will show.
+
+| Bench | What it runs | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| transfer | DC sweep, 11 points (and 30 mismatch samples at tt) | 2 s | 2 s | 2 s |
+| tempco | DC sweep at 0 C, 27 C, 70 C | 5 s | 5 s | 5 s |
+| stability | 15 loop-gain runs | 15 s | 16 s | 18 s |
+| leakage | 150 us transient, EN low | | | 28 s |
+| function | 820 us whole-IP transient | 176 s | 174 s | 198 s |
+| power | 400 us whole-IP transient | 105 s | 79 s | 78 s |
+| pd | 150 us whole-IP transient, EN low | 33 s | 37 s | 48 s |
+| wakeup | 1.01 ms whole-IP transient with DC reference | 316 s | 295 s | 329 s |
+| startup | 1.01 ms whole-IP transient with DC reference | 297 s | 299 s | 319 s |
+| startup_3n | 1.01 ms whole-IP transient with DC reference | 326 s | 286 s | 323 s |
+| startup_slow | 2.3 ms whole-IP transient with DC reference | 706 s | 793 s | 776 s |
+
+### Not met or not built yet
+
+signoff/pending lists what is open, and `signoff run` prints it: the real-number model and its
+rows, the sequencer's flow and its rows, the drawn core and its extracted conformance, and the
+planted faults that come with those parts. Every row of the specification that has a bench is
+met on the schematic at every corner.
 
 ## Files
 
