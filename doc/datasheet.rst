@@ -16,8 +16,8 @@ Results
 -------
 
 Every figure is from the schematic (xschem netlists with estimated wire loads), simulated by
-`signoff run signoff/logamp.toml` in `.ci/run` on a fresh clone on 2026-12-23. The row of the
-specification applies at the corner named in brackets; the other corners are printed by the
+``signoff run signoff/logamp.toml`` in ``.ci/run`` on a fresh clone on 2026-12-23. The row of the
+specification applies at the corner named in parentheses; the other corners are printed by the
 same bench. The intercept spread over 30 fixed-seed mismatch samples at tt is 1.52 dB at
 3 sigma (limit 4 dB). Nothing here comes from an extracted layout or from a model: la_core is
 not drawn yet, and the real-number model is not written yet.
@@ -163,6 +163,9 @@ clamped, and the sequencer's rail is switched off by a pfet_01v8_hvt header. The
 input devices stay on from the bench currents, so the slowest bias nodes are ready at wake-up.
 On a supply ramp with EN tied to VDD the supply detector keeps the sequencer in reset and
 restart asserted until VDD has passed its threshold.
+
+At EN rising the multiplier's gates start from VSS, where power-down holds them, so IOUT
+carries a current spike of a few hundred nanoamperes for about 2 us. READY is low then.
 
 Plots
 -----

@@ -26,15 +26,15 @@ Findings on the plan
      - Four pfet_01v8_lvt units of one size at nearly equal current density, M9 and M10 on a
        shared node s1 held below VDD by a diode carrying Iref + Ix, one power-down switch on
        that node.
-     - muldiv bench at each corner, printing Iout / (Ib4 Ix / Iref) and VDD - V(s1);
-       transfer and function
+     - muldiv_dc at each corner with the rows muldiv_ratio_low, muldiv_ratio_high and
+       muldiv_headroom, and at 0 C and 70 C; transfer and function
    * - 2
      - Log stage at ff_hot. MB's gate sits 0.08 V to 0.16 V above its source at 1 nA, so an
        nMOS sinking Ix from that node leaves saturation and reads high at 70 C only.
      - risks slope tempco at ff_hot
      - Ix and Iref are read at the follower's drain, where they are sourced from VDD, and the
        shared source of MA and MB is lifted.
-     - operating points of every leaf at ss_cold and ff_hot; tempco at ff_hot
+     - make blocks (operating points of every leaf at ss_cold and ff_hot); tempco at ff_hot
    * - 3
      - Wake-up at ss_cold and 3 nA. A restart that precharges MA's gate to a mid-scale level
        makes MA sink about 30 nA while 3 nA refills 2 pF, so the input pin falls 0.4 V to 0.7 V.
@@ -48,7 +48,7 @@ Findings on the plan
      - risks pd_current
      - Ground-side nfet_01v8 series switches, a pfet_01v8_hvt header on the sequencer's rail,
        long-channel always-on gates.
-     - pd at ff_hot; a leakage run of each leaf at ff_hot
+     - pd at ff_hot; the leakage bench at ff_hot with one row for each leaf's budget line
    * - 5
      - A reversed WAKE bus, READY held high while powered down, or a READY glitch at power-up
        passes every row, because no row reads READY on transistors.
@@ -56,7 +56,8 @@ Findings on the plan
      - wakeup and startup print ready_us; rows require one rising edge, after settling and
        inside the window that WAKE sets; pd checks READY low and IOUT near 0; function reads
        Iout only while READY is high.
-     - wakeup, startup and pd rows wakeup_ready_*, startup_ready_*, pd_ready_low, pd_output_off
+     - wakeup, startup and pd rows wakeup_ready_*, startup_ready_*, pd_ready_low,
+       pd_output_off; the planted fault reversed_wake_bus must fail wakeup_ready_window
    * - 6
      - Settling with the final value taken from the last 20 us of a 400 us run reads 170 us for
        a tail whose true figure is 210 us, and a steady wrong state passes.
@@ -69,7 +70,8 @@ Findings on the plan
      - risks the ready flag
      - WAKE clamped to at least 21, a saturating counter, READY set once until reset, restart
        ended on its own count.
-     - make seq_sim at WAKE = 0, 1, 2, 20, 21, 24, 31 and changed mid-count
+     - make seq_sim at WAKE = 0, 1, 2, 20, 21, 24, 31 and changed mid-count; the planted fault
+       unclamped_wake must fail it
    * - 8
      - With Ib2 = 1 nA the output clips at 0 below 1 nA, so a model written as the ideal law
        prints 0 dB for the range from 300 pA to 1 uA.
@@ -117,3 +119,25 @@ Cases from the second review
      - A supply detector in la_pwr holds the sequencer in reset and restart high until VDD
        passes its threshold.
      - startup_slow and its rows startup_slow_ready_once and startup_slow_ready_late
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Finding
+     - Effect
+     - Handling
+   * - The plan puts the leakage of an off pMOS of minimum length at about 1.4 nA a micron at
+       ff_hot. In ngspice an off pfet_01v8 of 1/0.15 with 2.0 V across it carries 31 nA at
+       ff_hot, while pfet_01v8_hvt of 1/0.15 carries 30 pA and pfet_01v8 of 1/0.5 about 4 pA.
+     - A budget line that counts on minimum-length pfet_01v8 is far too low.
+     - No supply-side switch of minimum length is used; the header is pfet_01v8_hvt and the
+       supply-side switches are 0.5 um long or more. The plan keeps the old figure.
+   * - The plan's settling definition and its IIN loop estimate give 22 us to 26 us at 3 nA,
+       but the follower's gain is only about 0.5 there, so the loop's time constant is about
+       45 us.
+     - Less margin on the wake-up row.
+     - wakeup at ss_cold settles in 99.9 us against 200 us.

@@ -72,7 +72,7 @@ While designing, `make sim BENCH=wakeup CORNER=ss_cold` runs one bench at one co
 
 Every figure is from the schematic (xschem netlists with estimated wire loads), simulated by
 `signoff run signoff/logamp.toml` in `.ci/run` on a fresh clone on 2026-12-23. The row of the
-specification applies at the corner named in brackets; the other corners are printed by the
+specification applies at the corner named in parentheses; the other corners are printed by the
 same bench. The intercept spread over 30 fixed-seed mismatch samples at tt is 1.52 dB at
 3 sigma (limit 4 dB). Nothing here comes from an extracted layout or from a model: la_core is
 not drawn yet, and the real-number model is not written yet.
