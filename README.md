@@ -80,7 +80,7 @@ not drawn yet, and the real-number model is not written yet.
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Log conformance, 3 nA to 300 nA | at most 1.5 dB | 0.169 dB | 0.166 dB | 0.269 dB | transfer |
-| Slope per decade (analog blocks, DC) |  | 48.5 nA | 49.3 nA | 48.7 nA | transfer |
+| Slope per decade (analog blocks, DC) | printed | 48.5 nA | 49.3 nA | 48.7 nA | transfer |
 | Intercept (nominal) | within ±4 dB (3σ of mismatch at tt: 1.52 dB) | 0.159 dB | 0.355 dB | 0.289 dB | transfer |
 | Slope change, 0 C and 70 C against 27 C | at most 3 % | 1.22 % | 1.66 % | 0.527 % | tempco |
 | Supply power at 30 nA (tt row) | at most 4 uW | 0.96 uW | 0.715 uW | 1.44 uW | power |
@@ -96,31 +96,31 @@ not drawn yet, and the real-number model is not written yet.
 | READY margin after settling, 1 ms supply ramp | at least 0 us | 198 us | 197 us | 199 us | startup_slow |
 | V(IIN) when restart falls, 3 nA | printed | 1.04 V | 1.13 V | 0.933 V | wakeup |
 
-The CPU time of each run, one ngspice thread each, is taken from the run folders of the same
-sign-off run. That whole CI run took 31 minutes on 8 cores, 19 minutes of them in the spec
-check and 6 minutes in the planted faults. The 1 ms supply-ramp bench has since been cut from
-2.3 ms to 1.7 ms of simulated time, which the next run will show.
+The time of each run, one ngspice thread on a machine shared with the other runs, is read
+from the timestamps of its run folder in the same sign-off run. That whole CI run took 21 minutes (1279 s) on 8 cores: 15 minutes in the spec
+check and 6 minutes in the two planted faults, each of which reruns its row at every corner.
 
 | Bench | What it runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| transfer | DC sweep, 11 points (and 30 mismatch samples at tt) | 2 s | 2 s | 2 s |
-| tempco | DC sweep at 0 C, 27 C, 70 C | 5 s | 5 s | 5 s |
-| stability | 15 loop-gain runs | 15 s | 16 s | 18 s |
-| leakage | 150 us transient, EN low | | | 28 s |
-| function | 820 us whole-IP transient | 176 s | 174 s | 198 s |
-| power | 400 us whole-IP transient | 105 s | 79 s | 78 s |
-| pd | 150 us whole-IP transient, EN low | 33 s | 37 s | 48 s |
-| wakeup | 1.01 ms whole-IP transient with DC reference | 316 s | 295 s | 329 s |
-| startup | 1.01 ms whole-IP transient with DC reference | 297 s | 299 s | 319 s |
-| startup_3n | 1.01 ms whole-IP transient with DC reference | 326 s | 286 s | 323 s |
-| startup_slow | 2.3 ms whole-IP transient with DC reference | 706 s | 793 s | 776 s |
+| transfer | DC sweep, 11 points (and 30 mismatch samples at tt) | 2 s | 3 s | 3 s |
+| tempco | DC sweep at 0 C, 27 C, 70 C | 6 s | 6 s | 5 s |
+| stability | 15 loop-gain runs | 13 s | 13 s | 13 s |
+| muldiv_dc | DC operating points of la_muldiv and la_out | 0 s | 0 s | 1 s |
+| leakage | 150 us transient, EN low | | | 39 s |
+| function | 820 us whole-IP transient | 192 s | 185 s | 189 s |
+| power | 400 us whole-IP transient | 97 s | 112 s | 104 s |
+| pd | 150 us whole-IP transient, EN low | 43 s | 36 s | 30 s |
+| wakeup | 1.01 ms whole-IP transient with DC reference | 303 s | 331 s | 333 s |
+| startup | 1.01 ms whole-IP transient with DC reference | 333 s | 317 s | 327 s |
+| startup_3n | 1.01 ms whole-IP transient with DC reference | 326 s | 291 s | 341 s |
+| startup_slow | 1.7 ms whole-IP transient with DC reference | 538 s | 569 s | 539 s |
 
 ### Not met or not built yet
 
 signoff/pending lists what is open, and `signoff run` prints it: the real-number model and its
 rows, the sequencer's flow and its rows, the drawn core and its extracted conformance, and the
 planted faults that come with those parts. Every row of the specification that has a bench is
-met on the schematic at every corner.
+met on the schematic at every corner where it applies.
 
 ## Files
 
