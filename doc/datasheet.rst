@@ -38,7 +38,7 @@ not drawn yet, and the real-number model is not written yet.
      - 0.269 dB
      - transfer
    * - Slope per decade (analog blocks, DC)
-     - 
+     - printed
      - 48.5 nA
      - 49.3 nA
      - 48.7 nA
