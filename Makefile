@@ -11,9 +11,21 @@ SEQ := build/seq/wake_seq.spice
 
 export TMPDIR ?= /tmp
 
-.PHONY: all build netlists seq transfer sim seq_sim test check signoff clean plots blocks
+.PHONY: all setup build netlists seq transfer sim seq_sim test check signoff clean plots blocks
 
 all: build
+
+# install the Debian packages the build and tests use, where they are missing
+APT_PACKAGES := tcl tcllib make patch
+setup:
+	@if echo 'package require json; package require tcltest' | tclsh > /dev/null 2>&1 && command -v patch > /dev/null; then \
+	  echo "tcl, tcllib and patch are installed"; \
+	else \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES); \
+	fi
+	@for tool in ngspice xschem yosys iverilog vvp signoff; do \
+	  command -v $$tool > /dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
+	done
 
 build: netlists seq
 
@@ -36,7 +48,7 @@ $(SEQ): build/seq/wake_seq.json scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl $< $(KIT_CELLS) $@
 
 # main job: the typical-corner transfer curve
-transfer: build
+transfer: setup build
 	signoff sim $(CONFIG) transfer --corner tt
 	@cat build/signoff/logamp.sim.transfer/spec/transfer/tt/post.log 2>/dev/null || true
 
@@ -59,7 +71,7 @@ test: seq_sim
 signoff: build
 	signoff run $(CONFIG)
 
-check: build test signoff
+check: setup build test signoff
 
 clean:
 	rm -rf build

@@ -33,8 +33,9 @@ IB2 (1 nA).
 ## Getting started
 
 The project needs the machine's EDA tools where they are installed: ngspice, xschem, Yosys
-(with read_slang), Icarus Verilog, tclsh with tcllib, the sky130A kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run`
+(with read_slang), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. Both commands below first run `make setup`, which installs Tcl,
+tcllib and patch from Debian where they are missing and stops if one of the tools is absent. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the main job, which builds the netlists and the gate-level sequencer from source and
