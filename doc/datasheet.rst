@@ -167,6 +167,17 @@ restart asserted until VDD has passed its threshold.
 At EN rising the multiplier's gates start from VSS, where power-down holds them, so IOUT
 carries a current spike of a few hundred nanoamperes for about 2 us. READY is low then.
 
+Crossings
+---------
+
+The corners were also crossed once, by hand and outside CI, on the schematic. At ff_hot with
+VDD at 1.6 V the transfer, tempco, stability and block DC benches meet every row (slope
+47.95 nA a decade, conformance 0.28 dB, worst phase margin 73 deg, supply detector at
+1.24 V). With the resistors' corner against the transistors' the transfer deck gives 51.6 nA
+a decade and 0.23 dB (ss devices, low resistors, 0 C, 1.6 V) and 45.8 nA a decade and
+0.13 dB (ff devices, high resistors, 70 C, 2.0 V). The slope moves because Iref follows R and
+the multiplier's ratio depends on how far Iref is from Ib4.
+
 Plots
 -----
 
