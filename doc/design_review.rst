@@ -131,13 +131,13 @@ Found while building
      - Effect
      - Handling
    * - The plan puts the leakage of an off pMOS of minimum length at about 1.4 nA a micron at
-       ff_hot. In ngspice an off pfet_01v8 of 1/0.15 with 2.0 V across it carries 31 nA at
-       ff_hot, while pfet_01v8_hvt of 1/0.15 carries 30 pA and pfet_01v8 of 1/0.5 about 4 pA.
+       ff_hot. In ngspice (a device bench of la_bias's design work at ff_hot) an off pfet_01v8
+       of 1/0.15 with 2.0 V across it carries 31 nA, while pfet_01v8_hvt of 1/0.15 carries 30 pA and pfet_01v8 of 1/0.5 about 4 pA.
      - A budget line that counts on minimum-length pfet_01v8 is far too low.
      - No supply-side switch of minimum length is used; the header is pfet_01v8_hvt and the
        supply-side switches are 0.5 um long or more. The plan keeps the old figure.
    * - The plan's settling definition and its IIN loop estimate give 22 us to 26 us at 3 nA,
        but the follower's gain is only about 0.5 there, so the loop's time constant is about
-       45 us.
+       45 us (stage_wake, schematic, at tt).
      - Less margin on the wake-up row.
-     - wakeup at ss_cold settles in 99.9 us against 200 us.
+     - wakeup at ss_cold settles in 99.9 us against 200 us (schematic, sign-off run in CI).

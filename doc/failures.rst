@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each failure met while the first cut was built, with its cause and the fix that was made.
+Every figure here is from the schematic, in a run of the named bench at one corner while the
+design was changing (block benches in benches/blocks, or the sign-off benches).
 
 Log stage
 ---------
@@ -25,13 +27,13 @@ Hold stack switched at the bottom
 Power-down current through the log devices
    With EN low, leakage into ga and gb had no path to ground, so both gates floated up to
    VDD. MB then conducted from nb (parked high by MKN) into the shared source and out
-   through MA into the input pin's hold stack: 455 nA from VDD at ff_hot. The clamps MKA
+   through MA into the input pin's hold stack: 455 nA from VDD at ff_hot (leakage bench). The clamps MKA
    and MKB now hold ga and gb at VSS while EN is low (0.03 nA for the stage).
 
 Reference stage header always on
    The reference stage had its restart input tied low, so its header stayed on in
    power-down and 3.2 uA flowed from VDD through the follower into the ga clamp at ff_hot.
-   Its restart input now follows en_b, so the header opens in power-down only and the
+   (3.2 uA in the leakage bench.) Its restart input now follows en_b, so the header opens in power-down only and the
    stage still runs through the input stage's restart.
 
 Loop-gain break at ga
@@ -55,14 +57,14 @@ Boost of the 1 nA chain
 Slow 1 nA mirror after a supply ramp
    The 1 nA copy of IB2 came from a pMOS diode carrying 1 nA on about 2 pF of gate. After a
    10 us supply ramp that node took about 400 us to settle, and the output sat at 171 nA
-   until then (startup 440 us at tt). The diode now carries 10 nA in ten units against one
+   until then (startup bench, 440 us at tt). The diode now carries 10 nA in ten units against one
    output unit, fed by twenty units of the IB2 copy, so the node settles in a few
-   microseconds. A first try with wider devices instead of units read 2.6 nA, because
+   microseconds. A first try with wider devices instead of units read 2.6 nA in bias_dc, because
    narrow and wide devices do not match, and was replaced by unit devices.
 
 Power-down current of the bias copies
    Nineteen of the twenty IB2 copy units open in power-down. With all twenty on one node the
-   one unit left on carried the current of all twenty (10 nA), so the kept-warm unit now has
+   one unit left on carried the current of all twenty (10 nA in bias_leak at ff_hot), so the kept-warm unit now has
    its own node. The follower bias outputs had no switch, and with the stages' gb clamps they
    drew 2 nA in power-down; nMOS switches now open them.
 
@@ -86,5 +88,5 @@ Testbenches
 DC reference sharing the bias pins
    The copy of the analog blocks that gives the settling benches their DC reference was
    first connected to the same IB2 and IB4 sources as the device under test, so each took
-   part of the bias current and the reference read 19.8 nA instead of 23.1 nA at 3 nA.
+   part of the bias current and the reference read 19.8 nA instead of 23.1 nA at 3 nA (wakeup at tt).
    The reference copy now has its own bias sources.
