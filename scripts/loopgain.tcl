@@ -6,32 +6,9 @@
 # T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook's double injection, exact for a single wire).
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval loopgain {}
-
-# Rename the node at one pin of one instance line in a SPICE text
-proc loopgain::break_wire {text instance pin suffix} {
-    set lines [split $text \n]
-    set found 0
-    set result {}
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $fields 0] $instance]} {
-            if {$pin < 1 || $pin >= [llength $fields] - 1} {
-                error "$instance has no pin $pin"
-            }
-            set node [lindex $fields $pin]
-            lset fields $pin "$node$suffix"
-            set line [join $fields]
-            incr found
-        }
-        lappend result $line
-    }
-    if {$found != 1} {
-        error "instance $instance found $found times"
-    }
-    return [list [join $result \n] $node]
-}
 
 # Control lines that run both injections and write loop.dat (frequency, real, imaginary)
 proc loopgain::control {driver load data {start 0.1} {stop 1e8} {points 10} {setup {}}} {

@@ -40,7 +40,7 @@ if {![regexp -line {^Xdut .* la_analog$} $fixture]} {
 set failures 0
 foreach {loop instance pin} $loops {
     # split the wire and bring both sides out, unless the driver side is a port already
-    lassign [loopgain::break_wire $analog $instance $pin _load] broken node
+    lassign [netlist::rename_pin $analog $instance $pin _load] broken node
     if {![regexp -line {^\.subckt la_analog (.*)$} $broken -> ports]} {
         puts stderr "error: no .subckt la_analog line"
         exit 1

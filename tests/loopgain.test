@@ -44,18 +44,5 @@ test loopgain-positive {a loop closed with the wrong sign is refused} -body {
     loopgain::run $::folder positive [two_pole_deck positive -1e-4 1meg 1n 2e-5 1meg 1p]
 } -returnCodes error -match glob -result {*wrong sign*}
 
-test loopgain-break-wire {the named pin of one instance is renamed} -body {
-    lassign [loopgain::break_wire "Xa n1 n2 cell\nXb n2 n3 cell" Xb 1 _brk] text node
-    list $text $node
-} -result [list "Xa n1 n2 cell\nXb n2_brk n3 cell" n2]
-
-test loopgain-break-missing {a missing instance fails} -body {
-    loopgain::break_wire "Xa n1 n2 cell" Xc 1 _brk
-} -returnCodes error -match glob -result {*found 0 times*}
-
-test loopgain-break-pin {a pin past the nodes fails} -body {
-    loopgain::break_wire "Xa n1 n2 cell" Xa 3 _brk
-} -returnCodes error -match glob -result {*no pin 3*}
-
 file delete -force $folder
 cleanupTests

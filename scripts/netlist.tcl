@@ -1,0 +1,72 @@
+# Netlist text edits for benches built from the project's SPICE
+
+namespace eval netlist {}
+
+# Split a line into its fields
+proc netlist::fields {line} {
+    regexp -all -inline {\S+} $line
+}
+
+# Rename the node at one pin of one instance line; returns the text and the old node
+proc netlist::rename_pin {text instance pin suffix} {
+    set found 0
+    set result {}
+    foreach line [split $text \n] {
+        set fields [fields $line]
+        if {[string equal -nocase [lindex $fields 0] $instance]} {
+            if {$pin < 1 || $pin >= [llength $fields] - 1} {
+                error "$instance has no pin $pin"
+            }
+            set node [lindex $fields $pin]
+            lset fields $pin "$node$suffix"
+            set line [join $fields]
+            incr found
+        }
+        lappend result $line
+    }
+    if {$found != 1} {
+        error "instance $instance found $found times"
+    }
+    return [list [join $result \n] $node]
+}
+
+# Pin number of the one pin of an instance that is on a given node
+proc netlist::pin_on {text instance node} {
+    foreach line [split $text \n] {
+        set fields [fields $line]
+        if {[string equal -nocase [lindex $fields 0] $instance]} {
+            set pins [lsearch -exact -all [lrange $fields 1 end-1] $node]
+            if {[llength $pins] != 1} {
+                error "$instance has [llength $pins] pins on $node"
+            }
+            return [expr {[lindex $pins 0] + 1}]
+        }
+    }
+    error "instance $instance not found"
+}
+
+# Append ports to a .subckt line
+proc netlist::add_ports {text subckt ports} {
+    if {![regsub -line "^(\\.subckt $subckt .*)\$" $text "\\1 [join $ports]" text]} {
+        error "no .subckt $subckt line"
+    }
+    return $text
+}
+
+# Append nodes to an instance line, ahead of its cell name
+proc netlist::add_nodes {text instance nodes} {
+    set found 0
+    set result {}
+    foreach line [split $text \n] {
+        set fields [fields $line]
+        if {[string equal -nocase [lindex $fields 0] $instance]} {
+            set line [join [concat [lrange $fields 0 end-1] $nodes [lindex $fields end]]]
+            incr found
+        }
+        lappend result $line
+    }
+    if {$found != 1} {
+        error "instance $instance found $found times"
+    }
+    return [join $result \n]
+}

@@ -131,7 +131,7 @@ met on the schematic at every corner where it applies.
 | spice | la_analog.spice and logamp.spice, the levels above the leaves |
 | rtl | wake_seq.sv |
 | benches | the sign-off benches, their fixtures, and block benches in benches/blocks |
-| scripts | Tcl measurements, the stability bench, synthesis and the gate-level SPICE writer |
+| scripts | Tcl measurements, the stability and leakage benches, synthesis and the gate-level SPICE writer |
 | signoff | logamp.toml, the copied limits, and the pending list |
 | tests | tcltest suites, the sequencer's RTL bench, cases |
 | doc | datasheet, design review, design failures |
