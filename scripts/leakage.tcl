@@ -6,23 +6,11 @@
 
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "error: $name is not set"
-        exit 2
-    }
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+netlist::require_signoff_env
 
 # give each leaf its own supply net and bring it out through both levels
-set analog [read_file spice/la_analog.spice]
-set logamp [read_file spice/logamp.spice]
+set analog [netlist::read_file spice/la_analog.spice]
+set logamp [netlist::read_file spice/logamp.spice]
 set leaves {stage_in Xstage_in stage_ref Xstage_ref muldiv Xmuldiv out Xout bias Xbias}
 set nets {}
 foreach {leaf instance} $leaves {
@@ -38,7 +26,7 @@ lappend nets vdd_pwr
 set logamp [netlist::add_ports $logamp logamp $nets]
 
 # take the whole-IP fixture with the edited macro in place of the included one
-set fixture [read_file benches/fixture_logamp.spice]
+set fixture [netlist::read_file benches/fixture_logamp.spice]
 regsub -all -line {^\.include \.\./spice/.*$} $fixture {} fixture
 set root [pwd]
 regsub -line {^\.include \.\./build/} $fixture ".include $root/build/" fixture
@@ -47,7 +35,7 @@ set fixture [netlist::add_nodes $fixture Xdut $nets]
 
 set deck "Leakage of each leaf with EN low\n"
 append deck ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
-if {![string match *sky130_fd_sc_hd__dfrtp_1* [read_file $env(SIGNOFF_NETLIST)]]} {
+if {![string match *sky130_fd_sc_hd__dfrtp_1* [netlist::read_file $env(SIGNOFF_NETLIST)]]} {
     append deck ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
 }
 append deck $analog\n$logamp\n$fixture\n

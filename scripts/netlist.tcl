@@ -70,3 +70,21 @@ proc netlist::add_nodes {text instance nodes} {
     }
     return [join $result \n]
 }
+
+# Read a whole text file
+proc netlist::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Stop unless the sign-off tool has set what a command bench needs
+proc netlist::require_signoff_env {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)]} {
+            puts stderr "error: $name is not set"
+            exit 2
+        }
+    }
+}

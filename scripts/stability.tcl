@@ -5,12 +5,7 @@
 
 source [file join [file dirname [file normalize [info script]]] loopgain.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "error: $name is not set"
-        exit 2
-    }
-}
+netlist::require_signoff_env
 
 # loop name, instance in la_analog, pin number of the wire's load side
 set loops {
@@ -22,15 +17,8 @@ set loops {
 }
 set inputs {3n 30n 300n}
 
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-set analog [read_file spice/la_analog.spice]
-set fixture [read_file benches/fixture_analog.spice]
+set analog [netlist::read_file spice/la_analog.spice]
+set fixture [netlist::read_file benches/fixture_analog.spice]
 regsub -line {^\.include .*la_analog\.spice\s*$} $fixture {} fixture
 if {![regexp -line {^Xdut .* la_analog$} $fixture]} {
     puts stderr "error: no Xdut line in benches/fixture_analog.spice"
