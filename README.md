@@ -98,8 +98,8 @@ not drawn yet, and the real-number model is not written yet.
 | V(IIN) when restart falls, 3 nA | printed | 1.04 V | 1.13 V | 0.933 V | wakeup |
 
 The time of each run, one ngspice thread on a machine shared with the other runs, is read
-from the timestamps of its run folder in the same sign-off run. That whole CI run took 21 minutes (1279 s) on 8 cores: 15 minutes in the spec
-check and 6 minutes in the two planted faults, each of which reruns its row at every corner.
+from the timestamps of its run folder in the same sign-off run. That whole CI run took 21 minutes (1287 s) on 8 cores: 16 minutes in the spec
+check and 5 minutes in the two planted faults, each of which reruns its row at every corner.
 
 | Bench | What it runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
