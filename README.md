@@ -103,18 +103,18 @@ check and 5 minutes in the two planted faults, each of which reruns its row at e
 
 | Bench | What it runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| transfer | DC sweep, 11 points (and 30 mismatch samples at tt) | 2 s | 3 s | 3 s |
-| tempco | DC sweep at 0 C, 27 C, 70 C | 6 s | 6 s | 5 s |
-| stability | 15 loop-gain runs | 13 s | 13 s | 13 s |
-| muldiv_dc | DC operating points of la_muldiv and la_out | 0 s | 0 s | 1 s |
-| leakage | 150 us transient, EN low | | | 39 s |
-| function | 820 us whole-IP transient | 192 s | 185 s | 189 s |
-| power | 400 us whole-IP transient | 97 s | 112 s | 104 s |
-| pd | 150 us whole-IP transient, EN low | 43 s | 36 s | 30 s |
-| wakeup | 1.01 ms whole-IP transient with DC reference | 303 s | 331 s | 333 s |
-| startup | 1.01 ms whole-IP transient with DC reference | 333 s | 317 s | 327 s |
-| startup_3n | 1.01 ms whole-IP transient with DC reference | 326 s | 291 s | 341 s |
-| startup_slow | 1.7 ms whole-IP transient with DC reference | 538 s | 569 s | 539 s |
+| transfer | DC sweep, 11 points (and 30 mismatch samples at tt) | 2 s | 2 s | 2 s |
+| tempco | DC sweep at 0 C, 27 C, 70 C | 7 s | 7 s | 7 s |
+| stability | 15 loop-gain runs | 15 s | 14 s | 16 s |
+| muldiv_dc | DC operating points of la_muldiv and la_out | 0 s | 0 s | 0 s |
+| leakage | 150 us transient, EN low |  |  | 40 s |
+| function | 820 us whole-IP transient | 200 s | 214 s | 199 s |
+| power | 400 us whole-IP transient | 106 s | 85 s | 104 s |
+| pd | 150 us whole-IP transient, EN low | 35 s | 28 s | 46 s |
+| wakeup | 1.01 ms whole-IP transient with DC reference | 313 s | 353 s | 344 s |
+| startup | 1.01 ms whole-IP transient with DC reference | 352 s | 343 s | 366 s |
+| startup_3n | 1.01 ms whole-IP transient with DC reference | 334 s | 319 s | 318 s |
+| startup_slow | 1.7 ms whole-IP transient with DC reference | 507 s | 533 s | 552 s |
 
 ### Not met or not built yet
 
