@@ -11,7 +11,7 @@ SEQ := build/seq/wake_seq.spice
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build netlists seq transfer sim seq_sim test check signoff clean plots blocks
+.PHONY: all setup build netlists seq transfer sim seq_sim test check signoff clean plots blocks layout layout_plot
 
 all: build
 
@@ -87,3 +87,20 @@ blocks: build
 # datasheet plots from the last full sign-off run
 plots:
 	tclsh scripts/plots.tcl build/signoff/logamp/spec doc/plots
+
+# draw la_core in Magic in batch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/la_core.gds
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/la_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/la_core.tcl < /dev/null
+	@test -s $@ || (echo "error: $@ was not written"; exit 1)
+
+# picture of the drawn core for the documents
+layout_plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot_la_core.py $(LAYOUT) doc/plots/la_core.png
