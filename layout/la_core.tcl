@@ -1,6 +1,7 @@
 # la_core layout
 
 # Schematic values
+# Every transistor row ends in a dummy on both sides, so mos_dummies sets the number of rows.
 set unit_width 5
 set unit_length 2
 set units_in 4
