@@ -2,6 +2,7 @@
 
 CELLS := la_core la_stage la_muldiv la_out la_bias la_pwr
 CONFIG := signoff/logamp.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= transfer
 CORNER ?= tt
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -11,7 +12,7 @@ SEQ := build/seq/wake_seq.spice
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build netlists seq transfer sim seq_sim test check signoff clean plots blocks layout layout_plot
+.PHONY: all setup build netlists seq transfer sim seq_sim test check signoff clean plots blocks layout layout_plot crossings
 
 all: build
 
@@ -23,11 +24,11 @@ setup:
 	else \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES); \
 	fi
-	@for tool in ngspice xschem yosys iverilog vvp signoff; do \
+	@for tool in ngspice xschem yosys iverilog vvp magic netgen klayout signoff; do \
 	  command -v $$tool > /dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
 	done
 
-build: netlists seq
+build: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -68,8 +69,11 @@ seq_sim: rtl/wake_seq.sv tests/seq/wake_seq_tb.sv
 test: seq_sim
 	tclsh tests/all.tcl
 
+# sign off every configuration, and fail at the end if any of them failed
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 check: setup build test signoff
 
@@ -104,3 +108,15 @@ $(LAYOUT): layout/la_core.tcl
 # picture of the drawn core for the documents
 layout_plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot_la_core.py $(LAYOUT) doc/plots/la_core.png
+
+# whole-IP benches once at the crossing corners, outside CI (about 25 minutes on 8 cores)
+WHOLE_BENCHES := function wakeup startup pd
+crossings: build
+	@mkdir -p build/crossings
+	@cp signoff/crossings.toml build/crossings/whole.toml
+	@for bench in $(WHOLE_BENCHES); do \
+	  printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\npost = "tclsh scripts/bench_post.tcl %s"\n' \
+	    $$bench $$bench $$bench >> build/crossings/whole.toml; \
+	done
+	signoff sim build/crossings/whole.toml $(WHOLE_BENCHES) --corner ff_hot_lv,ss_cold_hv,ss_rlow,ff_rhigh \
+	  --out build/crossings/run | tee build/crossings/run.log

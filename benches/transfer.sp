@@ -12,8 +12,9 @@ alter Iin dc = 0
 dc Vstep 0 10 1
 let iin_a = 3n * 10 ^ (v(step) / 5)
 let iout_a = i(Vsense)
-wrdata transfer.dat iin_a iout_a
-print iin_a iout_a
+let pin_a = v(iin)
+wrdata transfer.dat iin_a iout_a pin_a
+print iin_a iout_a pin_a
 .endc
 
 .end

@@ -76,8 +76,9 @@ Flip-flops in the transient runs
    several nanoseconds and landed the kit's flip-flops in wrong states: the counter ran
    fast, and at one edge every register reset at once with rst_n high. The floating stack
    nodes inside the flip-flops sat at mid-rail with no DC path. The whole-IP benches now
-   drive the clock with a repeated PWL that has a vertex every 0.5 ns through each edge and
-   set rshunt to 1e12 Ohm. With both, the gate-level counter matches the RTL edge for edge.
+   build each 10 ns clock edge from a stack of 20 pulse sources, each rising 1/20 of the
+   swing in 0.5 ns, so every edge carries a breakpoint every 0.5 ns in every period (a
+   repeated PWL loses its breakpoints after the first period), and set rshunt to 1e12 Ohm. With both, the gate-level counter matches the RTL edge for edge.
    The same fault had made a lone dfrtp_1 seem to miss a rising edge that came less than
    about 1.5 us after its reset was released. With the fix it takes an edge 0.5 us after
    the release, so the RTL keeps READY on the edge that brings the count to WAKE.

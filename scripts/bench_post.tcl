@@ -7,6 +7,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 set full_scale 123.4e-9
 set band 2.47e-9
+set output_max 130e-9
 
 proc figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
@@ -31,9 +32,10 @@ proc ideal {input} {
 }
 
 proc transfer {folder} {
-    set rows [measure::read_table [file join $folder transfer.dat] 3]
+    set rows [measure::read_table [file join $folder transfer.dat] 4]
     set inputs [columns $rows 1]
     set outputs [columns $rows 2]
+    set pins [columns $rows 3]
     puts "transfer curve"
     puts [format "%10s %10s %10s" "Iin nA" "Iout nA" "ideal nA"]
     foreach input $inputs output $outputs {
@@ -44,6 +46,12 @@ proc transfer {folder} {
     figure slope_na_dec [expr {[dict get $fit slope] * 1e9}]
     figure intercept_db [dict get $fit intercept_db]
     figure conformance_db [dict get $fit conformance_db]
+    set error [measure::error_fs $inputs $outputs $::full_scale]
+    figure error_pct_fs [dict get $error error_pct]
+    puts [format "worst error %+.3g %% of full scale at %.3g nA" [dict get $error signed_pct] \
+        [expr {[dict get $error worst_input] * 1e9}]]
+    figure iin_pin_low_v [lindex $pins 0]
+    figure iin_pin_high_v [lindex $pins end]
 }
 
 proc tempco {folder} {
@@ -182,6 +190,9 @@ proc settle {folder} {
         figure ready_us $ready_us
         figure ready_margin_us [expr {$ready_us - $settle}]
     }
+    set output [measure::excess $times [dict get $wave iout] $::output_max]
+    figure iout_peak_na [expr {[dict get $output peak] * 1e9}]
+    figure iout_excess_pc [expr {[dict get $output charge] * 1e12}]
     set release [measure::crossing $times [dict get $wave restart] [expr {$vdd / 2}] fall $start]
     if {$release eq ""} {
         puts "restart never falls"
@@ -204,7 +215,8 @@ if {$folder eq ""} {
     set folder $env(SIGNOFF_DIR)
 }
 set procedures {transfer transfer tempco tempco function function power power pd pd leakage leakage
-    wakeup settle startup settle startup_3n settle startup_slow settle}
+    wakeup settle startup settle startup_3n settle startup_slow settle
+    startup_bias settle}
 if {![dict exists $procedures $bench]} {
     puts stderr "unknown bench $bench"
     exit 2

@@ -1,7 +1,7 @@
 # Measurement procedures for the benches
 
 namespace eval measure {
-    namespace export read_table log_fit settle_time window_mean pm_from_loop
+    namespace export read_table log_fit settle_time window_mean pm_from_loop error_fs excess
 }
 
 # Read a whitespace table of numbers, one row a line; fail on anything else
@@ -247,4 +247,52 @@ proc measure::pm_from_loop {rows} {
         set previous $row
     }
     error "loop gain stays above 1 up to [lindex $rows end 0] Hz"
+}
+
+# Worst distance of a transfer from 15 nA x log2(Iin / 1 nA), in % of full scale
+# Returns a dict: error_pct (the worst magnitude), signed_pct (its sign kept) and worst_input.
+proc measure::error_fs {inputs outputs {full_scale 123.4e-9}} {
+    if {[llength $inputs] == 0 || [llength $inputs] != [llength $outputs]} {
+        error "error against the ideal law needs matching points, got [llength $inputs] and [llength $outputs]"
+    }
+    set worst -1.0
+    foreach input $inputs output $outputs {
+        if {$input <= 0} {
+            error "input must be positive, got $input"
+        }
+        set ideal [expr {15e-9 * log($input / 1e-9) / log(2.0)}]
+        set signed [expr {($output - $ideal) / $full_scale * 100.0}]
+        if {abs($signed) > $worst} {
+            set worst [expr {abs($signed)}]
+            set result [dict create error_pct $worst signed_pct $signed worst_input $input]
+        }
+    }
+    return $result
+}
+
+# Peak of a signal and its charge above a level (trapezoids, crossings interpolated)
+proc measure::excess {times values level} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "excess needs matching time and value lists"
+    }
+    set peak [lindex $values 0]
+    set charge 0.0
+    set count [llength $times]
+    for {set index 1} {$index < $count} {incr index} {
+        set t0 [lindex $times [expr {$index - 1}]]
+        set t1 [lindex $times $index]
+        set v0 [expr {[lindex $values [expr {$index - 1}]] - $level}]
+        set v1 [expr {[lindex $values $index] - $level}]
+        set peak [expr {max($peak, [lindex $values $index])}]
+        if {$t1 <= $t0 || ($v0 <= 0 && $v1 <= 0)} continue
+        if {$v0 >= 0 && $v1 >= 0} {
+            set charge [expr {$charge + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        } else {
+            # only the part above the level counts
+            set high [expr {max($v0, $v1)}]
+            set share [expr {double($high) / ($high - min($v0, $v1))}]
+            set charge [expr {$charge + 0.5 * $high * $share * ($t1 - $t0)}]
+        }
+    }
+    return [dict create peak $peak charge $charge]
 }

@@ -204,4 +204,59 @@ test pm-no-crossing {a loop below unity is refused} -body {
     measure::pm_from_loop [two_pole 0.5 10.0 1e4]
 } -returnCodes error -match glob -result {*no unity crossing*}
 
+test error-fs-ideal {the ideal law is 0 % of full scale away} -body {
+    lassign [ideal_points] inputs outputs
+    set scaled {}
+    foreach output $outputs { lappend scaled [expr {$output * 1e-9}] }
+    near [dict get [measure::error_fs $inputs $scaled] error_pct] 0.0 1e-9
+} -result 1
+
+test error-fs-gain {a gain 10 % high reads 10.0 % at 300 nA} -body {
+    lassign [ideal_points] inputs outputs
+    set scaled {}
+    foreach output $outputs { lappend scaled [expr {$output * 1.1e-9}] }
+    set result [measure::error_fs $inputs $scaled]
+    list [format %.2f [dict get $result error_pct]] [format %.2f [dict get $result signed_pct]] \
+        [expr {[dict get $result worst_input] == [lindex $inputs end]}]
+} -result {10.00 10.00 1}
+
+test error-fs-low-end {a 5 nA shortfall at 3 nA is found in both orders and keeps its sign} -body {
+    lassign [ideal_points] inputs outputs
+    set scaled {}
+    foreach output $outputs { lappend scaled [expr {$output * 1e-9}] }
+    lset scaled 0 [expr {[lindex $scaled 0] - 5e-9}]
+    lset scaled end [expr {[lindex $scaled end] + 2e-9}]
+    set forward [measure::error_fs $inputs $scaled]
+    set backward [measure::error_fs [lreverse $inputs] [lreverse $scaled]]
+    list [format %.3f [dict get $forward signed_pct]] [format %.3f [dict get $backward signed_pct]] \
+        [expr {[dict get $backward worst_input] == 3e-9}]
+} -result {-4.052 -4.052 1}
+
+test error-fs-mismatch {unequal lists fail} -body {
+    measure::error_fs {3e-9 30e-9} {1e-9}
+} -returnCodes error -match glob -result {*matching points*}
+
+test error-fs-bad-input {a zero input fails} -body {
+    measure::error_fs {0 30e-9} {1e-9 2e-9}
+} -returnCodes error -match glob -result {*must be positive*}
+
+test excess-pulse {a 2 uA, 4 us triangle gives 3.8 pC above 130 nA} -body {
+    set result [measure::excess {0 1e-6 3e-6 5e-6 6e-6} {0 0 2e-6 0 0} 130e-9]
+    # the triangle above 130 nA has a base of 4 us x (1 - 0.065) and a height of 1.87 uA
+    list [format %.3g [dict get $result peak]] [format %.4f [expr {[dict get $result charge] * 1e12}]]
+} -result {2e-06 3.4969}
+
+test excess-below {a signal under the level has no charge} -body {
+    set result [measure::excess {0 1 2} {10e-9 100e-9 20e-9} 130e-9]
+    list [format %.3g [dict get $result peak]] [dict get $result charge]
+} -result {1e-07 0.0}
+
+test excess-step {a step through the level counts only the part above it} -body {
+    dict get [measure::excess {0 1 2 3} {0 4 4 4} 2] charge
+} -result 4.5
+
+test excess-short {one sample fails} -body {
+    measure::excess {0} {1} 0.5
+} -returnCodes error -match glob -result {*matching*}
+
 cleanupTests
