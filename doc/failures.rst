@@ -62,6 +62,36 @@ Slow 1 nA mirror after a supply ramp
    microseconds. A first try with wider devices instead of units read 2.6 nA in bias_dc, because
    narrow and wide devices do not match, and was replaced by unit devices.
 
+Bias chain after a ramp of supply and bias currents
+   With IB2 and IB4 ramping with the supply in 10 us (startup_bias at tt, 30 nA), the output
+   sat near 171 nA and settled only after about 1000 us, while READY rose at 249 us. Three
+   nodes were charged by small currents: the IB2 input node (22 copy gates, 1 nA), the IB4
+   input node (about 1.7 pF of cascode gates, 15 nA) and the pg4 pMOS diode (about 3 pF,
+   30 nA), which held the reference stage off until about 110 us. The fix has four parts.
+   An nMOS follower (MBF, about 100 nA) now drives the IB2 copy gates, so the 1 nA charges
+   only the pin. The cascode gates on ib4 are short devices of the same W/L, which halves its
+   load. During restart a diode-limited pull-down (MKPS, MKPE, MKPD) brings pg4 to its level,
+   and about 12 nA from the restart pull-up precharges the ib2 pin (MU2) and nb_in (MU3).
+   startup_bias at tt then settles in 64 us.
+
+Follower on the IB2 pin without a pin capacitance
+   The first follower (about 30 nA, copy units of 2/16) oscillated in the DC reference copy
+   of the settling benches, whose IB2 source has no capacitance: the pin pole sat above the
+   follower's pole and the cascode pole. The copy units are now 2/4, which makes the copy
+   gates light (the 1 nA copy only moves the intercept), the follower runs at about 100 nA,
+   and 0.1 pF on the pin (CB2) keeps the loop stable on a bare pin.
+
+Current precharge of the IB2 pin overshooting
+   A precharge that pushed about 20 nA into the ib2 pin held the copy gates at the 21 nA level
+   when restart ended. The diode then pulled the pin to ground before the follower had slewed
+   the copy gates down, and 1 nA needed about 200 us to bring the pin back. With the light
+   copy gates and the 100 nA follower the gates now fall within a few microseconds, and the
+   precharge is about 12 nA.
+
+Start-up kick drawing current in power-down
+   The pg4 pull-down was gated by restart alone, which stays high through power-down, and the
+   pd bench at ff_hot read 826 nA. It is now gated by EN as well (3.5 nA).
+
 Power-down current of the bias copies
    Nineteen of the twenty IB2 copy units open in power-down. With all twenty on one node the
    one unit left on carried the current of all twenty (10 nA in bias_leak at ff_hot), so the kept-warm unit now has
