@@ -16,7 +16,7 @@ Xstage_ref ia_ref ga_ref gb_ref nb_ref vs_ref iref en en_b en_b en vdd vss la_st
 Xmuldiv ix iref ib4m ib4m im en en_b restart restart_b vdd vss la_muldiv
 
 * output mirror
-Xout im iout en en_b vdd vss la_out
+Xout im iout en en_b restart restart_b vdd vss la_out
 
 * bias copies and restart pull-up
 Xbias ib2 ib4 nb_in ia_ref nb_ref gb_in gb_ref iin ib4m en en_b restart restart_b vdd vss la_bias

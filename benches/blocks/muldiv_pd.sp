@@ -2,7 +2,7 @@ Multiplier-divider and output mirror, power-down leakage
 
 * device under test
 Xmd ix iref ib4m fb im en en_b restart restart_b vdd 0 la_muldiv
-Xout im iout en en_b vdd 0 la_out
+Xout im iout en en_b restart restart_b vdd 0 la_out
 
 * power-down state with the neighbours' sinks open
 Vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@ Multiplier-divider wake-up and restart release
 
 * device under test
 Xmd ix iref ib4m fb im en en_b restart restart_b vdd 0 la_muldiv
-Xout im iout en en_b vdd 0 la_out
+Xout im iout en en_b restart restart_b vdd 0 la_out
 
 * supply, en rising at 5 us, restart falling at 35 us
 Vdd vdd 0 {vdd}
