@@ -151,8 +151,8 @@ C {devices/lab_pin.sym} 1180 1230 0 1 {name=l105 lab=s2}
 C {devices/lab_pin.sym} 1180 1290 0 1 {name=l106 lab=d12}
 C {devices/lab_pin.sym} 1140 1260 0 0 {name=l107 lab=ix}
 C {devices/lab_pin.sym} 1180 1260 0 1 {name=l108 lab=vdd}
-T {unit 7/14: above 1 nA/sq, so the diodes keep 0.16 V of V_SD at ff_hot} 200 -130 0 0 0.2 0.2 {}
-T {M9:M11:M10:M12 = 4:5:8:10 units: equal density at Ix = 2 Iref, s1 = s2 at Iref = 12 nA} 200 -100 0 0 0.2 0.2 {}
+T {unit 7/14 runs above 1 nA a square, so the diodes keep 0.18 V of V_SD at ff_hot} 200 -130 0 0 0.2 0.2 {}
+T {4, 5, 8 and 10 units (M9, M11, M10, M12) give equal density at Ix = 2 Iref and s1 = s2 at Iref = 12 nA} 200 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MC11 W=60 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l109 lab=d11}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l110 lab=ib4m}
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 2320 -30 0 1 {name=l121 lab=s0}
 C {devices/lab_pin.sym} 2320 30 0 1 {name=l122 lab=s1}
 C {devices/lab_pin.sym} 2280 0 0 0 {name=l123 lab=s1}
 C {devices/lab_pin.sym} 2320 0 0 1 {name=l124 lab=vdd}
-T {s1 at least 0.13 V below VDD at ff_hot} 2360 -10 0 0 0.2 0.2 {}
+T {s1 at least 0.15 V below VDD at ff_hot} 2360 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 160 0 0 {name=M18 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2320 130 0 1 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 2320 190 0 1 {name=l126 lab=s0}
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 2320 290 0 1 {name=l129 lab=s3}
 C {devices/lab_pin.sym} 2320 350 0 1 {name=l130 lab=s2}
 C {devices/lab_pin.sym} 2280 320 0 0 {name=l131 lab=fb}
 C {devices/lab_pin.sym} 2320 320 0 1 {name=l132 lab=vdd}
-T {hvt 1/4 puts fb 1.2 V below VDD at ss_cold, room for the cascodes} 2360 310 0 0 0.2 0.2 {}
+T {hvt 1/4 puts fb about 1.15 V below VDD at ss_cold, room for the cascodes} 2360 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 480 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2320 450 0 1 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 2320 510 0 1 {name=l134 lab=s3}

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 220 70 0 1 {name=l9 lab=g}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l10 lab=a1}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l11 lab=g}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l12 lab=vss}
-T {lvt cascode over the regular-VT pair holds a1 and a2 near 0.15 V} 260 90 0 0 0.2 0.2 {}
+T {lvt cascode over the regular-VT pair holds a1 and a2 near 0.16 V} 260 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=M5 W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 70 0 1 {name=l13 lab=d5}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l14 lab=a2}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 720 410 0 1 {name=l29 lab=a2}
 C {devices/lab_pin.sym} 720 470 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 680 440 0 0 {name=l31 lab=g}
 C {devices/lab_pin.sym} 720 440 0 1 {name=l32 lab=vss}
-T {two 4/20 units a side: mirror mismatch near 0.7%} 260 290 0 0 0.2 0.2 {}
+T {two 4/20 units a side keep the mirror mismatch near 0.7%} 260 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 1 {name=l33 lab=d5}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l34 lab=iout}

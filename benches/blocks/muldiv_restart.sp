@@ -43,7 +43,10 @@ foreach ix 20 105
 * measure settling to 1 % and the overshoot
   let error = abs(out_na - final_iout) - band
   meas tran last_out when error = 0 cross = last
-  meas tran peak_iout max out_na from = 35u to = 230u
+
+* Start the peak search 1 us after the release, because the transmission gate at the
+* pin closes with a spike of about 10 ns that carries well under 1 fC.
+  meas tran peak_iout max out_na from = 36u to = 230u
   let settle_us = (last_out - 35u) * 1e6
   let overshoot_pct = (peak_iout / final_iout - 1) * 100
   echo "iout_restart_ix{$ix}_na = $&restart_iout"
