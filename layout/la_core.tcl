@@ -2,8 +2,8 @@
 
 # Schematic values
 # Every transistor row ends in a dummy on both sides, so mos_dummies sets the number of rows.
-set unit_width 5
-set unit_length 2
+set unit_width 8
+set unit_length 8
 set units_in 4
 set units_ref 4
 set mos_dummies 4

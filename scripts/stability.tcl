@@ -10,9 +10,9 @@ netlist::require_signoff_env
 
 # loop name, instance in la_analog, pin number of the wire's load side
 set loops {
-    input_iin      Xstage_in   1
+    input_iin      Xstage_in   2
     input_b        Xcore       3
-    reference_iin  Xstage_ref  1
+    reference_iin  Xstage_ref  2
     reference_b    Xcore       8
     multiplier_s2  Xmuldiv     4
 }

@@ -1,9 +1,9 @@
 Log stage DC transfer and operating points
 
 * devices under test
-Xcore iin ga_in gb_in nb_in vs_in ia_ref ga_ref gb_ref nb_ref vs_ref 0 la_core
-Xin iin ga_in gb_in nb_in vs_in ix en en_b restart restart_b vdd 0 la_stage
-Xref ia_ref ga_ref gb_ref nb_ref vs_ref iref en en_b en_b en vdd 0 la_stage
+Xcore da_in ga_in gb_in db_in vs_in da_ref ga_ref gb_ref db_ref vs_ref 0 la_core
+Xin iin da_in ga_in gb_in nb_in db_in vs_in ix 0 nb_in vdd en en_b restart restart_b vdd 0 la_stage
+Xref ia_ref da_ref ga_ref gb_ref nb_ref db_ref vs_ref iref ga_ref 0 ia_ref en en_b en_b en vdd 0 la_stage
 
 * supply and controls, running
 Vdd vdd 0 {vdd}
@@ -18,10 +18,11 @@ Bin vdd iin I=1n*pow(10, v(lg))
 Rin iin 0 100G
 Cin iin 0 2p
 
-* la_bias stand-ins
+* la_bias stand-ins, the reference pair at 2:1
+.param iref_a=45n
 Inb_in vdd nb_in dc 1n
-Iia_ref vdd ia_ref dc 15n
-Inb_ref vdd nb_ref dc 7.5n
+Iia_ref vdd ia_ref dc {iref_a}
+Inb_ref vdd nb_ref dc {iref_a/2}
 Igb_in vdd gb_in dc 20n
 Igb_ref vdd gb_ref dc 20n
 
@@ -41,7 +42,8 @@ let ix = i(vix)
 let iref = i(viref)
 let iout = 15n*ix/iref
 let ideal = 15n*log10(iin/1n)/log10(2)
-print iin ix iref iout ideal
+let ratio = iout/ideal
+print iin ix iref iout ideal ratio
 
 * fit Iout = a + b log10(Iin / 1 nA)
 let x = log10(iin/1n)
@@ -51,38 +53,51 @@ let slope = b/1n
 let intercept = -20*a/b
 let conformance = maximum(abs(iout-a-b*x))/b*20
 let error = maximum(abs(iout-ideal))/1n
+let ratio_3n = ratio[0]
+let ratio_30n = ratio[5]
+let ratio_300n = ratio[10]
 echo "slope_na_dec = $&slope"
 echo "intercept_db = $&intercept"
 echo "conformance_db = $&conformance"
 echo "error_vs_ideal_na = $&error"
+echo "ix_iref_ratio_3n = $&ratio_3n"
+echo "ix_iref_ratio_30n = $&ratio_30n"
+echo "ix_iref_ratio_300n = $&ratio_300n"
 
 * list the devices whose saturation matters
-set mos = ( m.xcore.xma_in1.msky130_fd_pr__nfet_01v8 m.xcore.xmb_in1.msky130_fd_pr__nfet_01v8 )
-set mos = ( $mos m.xcore.xma_ref1.msky130_fd_pr__nfet_01v8 m.xcore.xmb_ref1.msky130_fd_pr__nfet_01v8 )
+set mos = ( )
 foreach stage xin xref
  set mos = ( $mos m.{$stage}.xmf.msky130_fd_pr__nfet_01v8_lvt m.{$stage}.xmv.msky130_fd_pr__nfet_01v8 )
+ set mos = ( $mos m.{$stage}.xmca1.msky130_fd_pr__nfet_01v8_lvt )
  set mos = ( $mos m.{$stage}.xmbs.msky130_fd_pr__nfet_01v8 m.{$stage}.xms.msky130_fd_pr__nfet_01v8 )
  set mos = ( $mos m.{$stage}.xmfb.msky130_fd_pr__pfet_01v8_lvt )
- set mos = ( $mos m.{$stage}.xmp1.msky130_fd_pr__pfet_01v8_lvt m.{$stage}.xmp1c.msky130_fd_pr__pfet_01v8_lvt )
- set mos = ( $mos m.{$stage}.xmp2.msky130_fd_pr__pfet_01v8_lvt m.{$stage}.xmp2c.msky130_fd_pr__pfet_01v8_lvt )
- set mos = ( $mos m.{$stage}.xmn1.msky130_fd_pr__nfet_01v8 m.{$stage}.xmn1c.msky130_fd_pr__nfet_01v8_lvt )
- set mos = ( $mos m.{$stage}.xmn2.msky130_fd_pr__nfet_01v8 m.{$stage}.xmn2c.msky130_fd_pr__nfet_01v8_lvt )
+ set mos = ( $mos m.{$stage}.xmp1_1.msky130_fd_pr__pfet_01v8_lvt m.{$stage}.xmp1c.msky130_fd_pr__pfet_01v8_lvt )
+ set mos = ( $mos m.{$stage}.xmp2_1.msky130_fd_pr__pfet_01v8_lvt m.{$stage}.xmp2c.msky130_fd_pr__pfet_01v8_lvt )
+ set mos = ( $mos m.{$stage}.xmn1_1.msky130_fd_pr__nfet_01v8 m.{$stage}.xmn1c.msky130_fd_pr__nfet_01v8_lvt )
+ set mos = ( $mos m.{$stage}.xmn2_1.msky130_fd_pr__nfet_01v8 m.{$stage}.xmn2c.msky130_fd_pr__nfet_01v8_lvt )
 end
+set mos = ( $mos m.xref.xmcb.msky130_fd_pr__nfet_01v8_lvt )
 
 * print operating points at three inputs
+set worst = 0
 foreach level 0.47712 1.47712 2.47712
  alter vlog dc = $level
  op
  let iin_na = 10^v(lg)
  echo
  echo "operating point at iin_na = $&iin_na"
- show m : id vgs vds vdsat gm
  let copy_in = i(vix)/@m.xin.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
  let copy_ref = i(viref)/@m.xref.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
  echo "copy_gain_in = $&copy_in"
  echo "copy_gain_ref = $&copy_ref"
- echo "node voltages: ia $&v(iin) ga $&v(ga_in) gb $&v(gb_in) nb $&v(nb_in) vs $&v(vs_in) ix $&v(ix)"
- echo "reference:     ia $&v(ia_ref) ga $&v(ga_ref) gb $&v(gb_ref) nb $&v(nb_ref) vs $&v(vs_ref) iref $&v(iref)"
+ echo "input:     ia $&v(iin) da $&v(da_in) ga $&v(ga_in) gb $&v(gb_in) nb $&v(nb_in) db $&v(db_in) vs $&v(vs_in) ix $&v(ix)"
+ echo "reference: ia $&v(ia_ref) da $&v(da_ref) ga $&v(ga_ref) gb $&v(gb_ref) nb $&v(nb_ref) db $&v(db_ref) vs $&v(vs_ref) iref $&v(iref)"
+ let diff = abs(v(db_ref)-v(da_ref))*1000
+ let previous = $worst
+ if diff > previous
+  set worst = "$&diff"
+ end
+ echo "reference drain difference, mV: $&diff"
  echo "margins, |vds| and |vds| - |vdsat| in volts:"
  foreach device $mos
   let vds = abs(@{$device}[vds])
@@ -90,6 +105,7 @@ foreach level 0.47712 1.47712 2.47712
   echo "  $device vds = $&vds margin = $&margin"
  end
 end
+echo "ref_drain_diff_mv = $worst"
 .endc
 
 .end

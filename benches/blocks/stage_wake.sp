@@ -1,12 +1,12 @@
 Log stage wake-up from power-down
 
 * devices under test
-Xcore iin ga_in gb_in nb_in vs_in ia_ref ga_ref gb_ref nb_ref vs_ref 0 la_core
-Xin iin ga_in gb_in nb_in vs_in ix en en_b restart restart_b vdd_stage 0 la_stage
-Xref ia_ref ga_ref gb_ref nb_ref vs_ref iref en en_b en_b en vdd_stage 0 la_stage
+Xcore da_in ga_in gb_in db_in vs_in da_ref ga_ref gb_ref db_ref vs_ref 0 la_core
+Xin iin da_in ga_in gb_in nb_in db_in vs_in ix 0 nb_in vdd en en_b restart restart_b vdd_stage 0 la_stage
+Xref ia_ref da_ref ga_ref gb_ref nb_ref db_ref vs_ref iref ga_ref 0 ia_ref en en_b en_b en vdd_stage 0 la_stage
 
 * supply, with the stages on their own meter
-.param t_en=20u t_restart=30u iin_dc=3n
+.param t_en=20u t_restart=30u iin_dc=3n iref_a=45n
 Vdd vdd 0 {vdd}
 Vstage vdd vdd_stage 0
 
@@ -24,8 +24,8 @@ Cin iin 0 2p
 * la_bias stand-ins, on with en, and the pull-up during restart
 Ipull vdd iin pwl(0 0 {t_en} 0 {t_en+10n} 100n {t_en+t_restart} 100n {t_en+t_restart+10n} 0)
 Inb_in vdd nb_in pwl(0 0 {t_en} 0 {t_en+10n} 1n)
-Iia_ref vdd ia_ref pwl(0 0 {t_en} 0 {t_en+10n} 15n)
-Inb_ref vdd nb_ref pwl(0 0 {t_en} 0 {t_en+10n} 7.5n)
+Iia_ref vdd ia_ref pwl(0 0 {t_en} 0 {t_en+10n} {iref_a})
+Inb_ref vdd nb_ref pwl(0 0 {t_en} 0 {t_en+10n} {iref_a/2})
 Igb_in vdd gb_in pwl(0 0 {t_en} 0 {t_en+10n} 20n)
 Igb_ref vdd gb_ref pwl(0 0 {t_en} 0 {t_en+10n} 20n)
 
