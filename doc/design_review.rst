@@ -141,3 +141,63 @@ Found while building
        45 us (stage_wake, schematic, at tt).
      - Less margin on the wake-up row.
      - wakeup at ss_cold settles in 99.9 us against 200 us (schematic, sign-off run in CI).
+
+Review of the first cut
+-----------------------
+
+A later review read the landed netlists and ran DC benches at the sign-off corners, at the
+crossings and over the transfer bench's 30 mismatch samples, one start-up transient with the
+bias sources ramped, and the wake-up waveforms of a sign-off run. Each finding is kept here with
+its fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covering run
+   * - 11
+     - Over 30 samples at tt the slope spread from 42.0 to 58.0 nA/dec (sigma 7.3%), and 5 of 30
+       samples missed 10% of full scale. The stage mirrors, la_muldiv and the reference pair's
+       offset on n U_T ln 2 shared it.
+     - Degenerated two-unit stage mirrors, 8/8 core units with the reference pair at 45 nA and
+       22.5 nA, la_muldiv in 7/14 units.
+     - transfer at tt, rows error_spread (met, 8.4%) and slope_spread (open, 45.8 to
+       54.9 nA/dec, on signoff/pending)
+   * - 12
+     - la_muldiv's two pairs sat at different inversion levels, so Iout went as
+       Ix (Ib4 / Iref)^0.83 and the gain moved with the resistor corner.
+     - Units at equal density (4, 8, 5 and 10 units of 7/14 for M9, M10, M11, M12) and
+       cascoded M11 and M12.
+     - muldiv_dc over Iref 10, 13, 18 nA and Ix 15, 50, 140 nA, row muldiv_ratio_worst at every
+       corner and crossing (open at 2.6% to 3.7% against 2%, on signoff/pending)
+   * - 13
+     - The reference pair's drains sat on different followers, 0.13 V to 0.30 V apart, which
+       with DIBL offset the ln 2 signal and made the slope move with the corner.
+     - Cascodes on every core drain, two units on MA against one on MB, L=8 in the core.
+     - stage_dc, row ref_drain_diff (1.7 mV at tt against 16 mV) at every corner and crossing;
+       crossings.toml rows on slope and error
+   * - 14
+     - With IB2 and IB4 ramped with the supply, the output settled after about 900 us and READY
+       rose 659 us early, because 1 nA charged 22 copy gates.
+     - A follower drives the IB2 copy gates, the 1 nA nodes are precharged and the IB4 pMOS
+       gates pulled down during restart, and the ib4 cascode gates are lighter.
+     - startup_bias at every corner with rows startup_bias, startup_bias_ready_once and
+       startup_bias_ready_late
+   * - 15
+     - The pin table gave IIN as 0.8 V to 1.2 V, while the operating points reached 0.62 V and
+       1.23 V.
+     - The datasheet quotes the range that the benches print.
+     - transfer printing iin_pin_low_v and iin_pin_high_v at every corner and crossing
+   * - 16
+     - At EN rising IOUT peaked at 2.1 uA (tt) and 4.15 uA (ff_hot), 2.4 pC to 2.9 pC above
+       full scale.
+     - A transmission gate in la_out holds IOUT at 0 until restart falls.
+     - wakeup printing iout_peak_na and iout_excess_pc, row wakeup_output_charge
+   * - 17
+     - Out-of-range inputs: the pin collapses at zero input and recovers slowly.
+     - Not repaired here. The out-of-range bench and the recovery figures belong with the
+       datasheet's user guide.
+     - none yet

@@ -41,6 +41,47 @@ Loop-gain break at ga
    wire alone showed no crossover. The stability bench breaks the IIN loops at the wire
    between la_core and la_stage on the pin node instead.
 
+Stage mirrors and reference pair over mismatch
+   Over the transfer bench's 30 samples at tt the first cut's slope spread from 42.0 to
+   58.0 nA/dec (sigma 7.3%). The stage mirrors ran in weak inversion, where a threshold
+   offset moves the copied current by about 3% per millivolt of n U_T, and the reference pair
+   carried its offset on only n U_T ln 2. The mirrors are now two 8/8 units a side behind
+   2 MOhm (pMOS) and 1.5 MOhm (nMOS) of res_high_po, which divides the copy error by
+   1 + I R / n U_T, and the core units are 8/8. The reference pair's drains are cascoded to
+   one level (MCA, two units against one of MCB), and it runs at 45 nA and 22.5 nA. With the
+   repaired multiplier the slope sigma is 1.52 nA/dec (3.0%), and the worst error over the
+   sweep is 8.4% of full scale at mean plus 3 sigma (transfer, tt, 30 samples, extracted core).
+
+Start-up at 3 nA from a discharged pin
+   With the cascoded, degenerated stages the supply ramp at 3 nA with the pin starting at 0 V
+   (startup_3n at ss_cold) settles in 233 us, where the first cut took 108 us. The restart
+   pull-up leaves IIN at about 1.06 V, above its 0.85 V operating level, and the output stays
+   near 0 for about 200 us after restart while the pin comes down. Runs without the nb_in
+   precharge (216 us), without both 1 nA precharges (476 us) and without the pg4 pull-down
+   (248 us) put the cause in the stages, not in la_bias. It is not mended yet and stands on
+   signoff/pending.
+
+Slope spread over mismatch, three attempts
+   The row asks for the slope within 47.3 to 52.3 nA/dec at mean plus and minus 3 sigma,
+   which needs a sigma of about 1.6%. First cut: 42.0 to 58.0 nA/dec (sigma 7.3%). Multiplier
+   at equal unit density with the first-cut stages: sigma 7.7%, since the stages dominate.
+   Degenerated stage mirrors, 8/8 core units and the repaired multiplier: 45.8 to
+   54.9 nA/dec (sigma 3.0%). What remains is the stage mirrors (two units a side), the six
+   against three pMOS units that set the 2:1 reference currents, and the multiplier
+   (about 1.5%). The row stays open with its best figure.
+
+Multiplier ratio over Iref and Ix, three attempts
+   The first cut, all four devices 16/8, gave 7.2% to 8.0% over Iref of 10 to 18 nA and Ix of
+   15 to 140 nA. Units at equal density (M9, M11, M10, M12 as 4, 5, 8 and 10 units of 7/14)
+   with cascoded M11 and M12 give 2.6% to 3.7% over the seven corners. A search over unit
+   sizes, unit ratios, M13 and M14 bottomed out at 3.6% to 5%, and W/L of 100 or more per
+   device put the diodes M9 and M10 out of saturation at ff_hot (0.0 V to 0.1 V of V_SG, ratio
+   error +50% to +290%). The exponent of pfet_01v8_lvt still falls by about 0.1 a decade
+   between 0.1 nA and 1 nA a square, and equal density cannot hold over a 17:1 span of
+   Ix / Iref. A deck that forced all four drains to one V_SD left 1.0% to 1.6%, so 2% needs a
+   level shift on every diode gate, which changes the ix and iref interface. At each corner's
+   own Iref and Ix the error is 0.1% to 3.0%, and the row stays open.
+
 Multiplier and bias
 -------------------
 

@@ -117,6 +117,7 @@ C {devices/lab_pin.sym} 1680 450 0 0 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 1720 480 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1720 450 0 1 {name=l80 lab=vss}
 T {Units W=8 L=8 (W/L 1, 64 um^2), four per device: L=8 for low DIBL, 256 um^2 per reference device for its offset on n UT ln 2} 100 -90 0 0 0.2 0.2 {}
+T {20 segments L=100 per resistor: 100.5 kOhm each at tt, ends included} 2100 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=R_in1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=l81 lab=r_in_1}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l82 lab=ga_in}

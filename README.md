@@ -33,8 +33,8 @@ IB2 (1 nA).
 ## Getting started
 
 The project needs the machine's EDA tools where they are installed: ngspice, xschem, Yosys
-(with read_slang), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. Both commands below first run `make setup`, which installs Tcl,
+(with read_slang), Icarus Verilog, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`,
+and `signoff`, the project's sign-off command. Both commands below first run `make setup`, which installs Tcl,
 tcllib and patch from Debian where they are missing and stops if one of the tools is absent. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -45,15 +45,19 @@ prints the typical-corner transfer curve as a table:
 make transfer
 ```
 
-Run the tests, which build everything, run the measurement tests and the sequencer's RTL bench
-(closing on a line `N passed, N failed`), and run `signoff run` on `signoff/logamp.toml`:
+Run the tests, which build everything (netlists, the gate-level sequencer and the layout of
+la_core), run the measurement tests and the sequencer's RTL bench (closing on a line
+`N passed, N failed`), and run `signoff run` on every configuration in `signoff/`
+(`core.toml`, `crossings.toml` and `logamp.toml`):
 
 ```
 make check
 ```
 
 While designing, `make sim BENCH=wakeup CORNER=ss_cold` runs one bench at one corner, and
-`make seq_sim` runs the sequencer's self-checking RTL bench.
+`make seq_sim` runs the sequencer's self-checking RTL bench. `make layout` draws la_core in
+Magic, `make layout_plot` draws its picture, and `make crossings` runs the whole-IP benches
+once at the crossing corners, outside CI (doc/crossings.rst).
 
 ## Pins
 
@@ -128,10 +132,11 @@ met on the schematic at every corner where it applies.
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics (la_core, la_stage, la_muldiv, la_out, la_bias, la_pwr) and xschemrc |
+| layout | la_core.tcl (Magic) and the script that draws its picture |
 | spice | la_analog.spice and logamp.spice, the levels above the leaves |
 | rtl | wake_seq.sv |
 | benches | the sign-off benches, their fixtures, and block benches in benches/blocks |
 | scripts | Tcl measurements, the stability and leakage benches, synthesis and the gate-level SPICE writer |
-| signoff | logamp.toml, the copied limits, and the pending list |
+| signoff | logamp.toml, crossings.toml, core.toml, the copied limits, and the pending list |
 | tests | tcltest suites, the sequencer's RTL bench, cases |
-| doc | datasheet, design review, design failures |
+| doc | datasheet, design review, design failures, layout, crossings |
