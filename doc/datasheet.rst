@@ -8,19 +8,16 @@ held near its operating level and IOUT is 0. When EN rises, a restart pulse sets
 nodes, the output settles, and READY rises once after the number of clock cycles that WAKE
 sets (at least 21).
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads and
-junction areas, simulated in ngspice with the sky130A models) in the sign-off run named under
-the table. None comes from an extracted layout or from a model, because neither exists yet.
+The figures come from the sign-off benches in the clean-clone CI run of 2026-12-23, with
+la_core simulated from its extracted layout and every other leaf from its schematic (xschem
+netlists with estimated wire loads and junction areas, in ngspice with the sky130A models).
+None comes from a model, which is not written yet.
 
 Results
 -------
 
-Every figure is from the schematic (xschem netlists with estimated wire loads), simulated by
-``signoff run signoff/logamp.toml`` in ``.ci/run`` on a fresh clone on 2026-12-23. The row of the
-specification applies at the corner named in parentheses; the other corners are printed by the
-same bench. The intercept spread over 30 fixed-seed mismatch samples at tt is 1.52 dB at
-3 sigma (limit 4 dB). Nothing here comes from an extracted layout or from a model: la_core is
-not drawn yet, and the real-number model is not written yet.
+The row of the specification applies at the corner in parentheses, and the other corners are
+printed by the same bench. Rows marked open stand on signoff/pending with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -33,75 +30,105 @@ not drawn yet, and the real-number model is not written yet.
      - Bench
    * - Log conformance, 3 nA to 300 nA
      - at most 1.5 dB
-     - 0.169 dB
-     - 0.166 dB
-     - 0.269 dB
+     - 0.424 dB
+     - 0.450 dB
+     - 0.460 dB
      - transfer
    * - Slope per decade (analog blocks, DC)
      - printed
-     - 48.5 nA
-     - 49.3 nA
-     - 48.7 nA
+     - 50.08 nA
+     - 49.17 nA
+     - 51.15 nA
      - transfer
    * - Intercept (nominal)
-     - within ±4 dB (3σ of mismatch at tt: 1.52 dB)
-     - 0.159 dB
-     - 0.355 dB
-     - 0.289 dB
+     - within ±4 dB at 3σ (tt)
+     - 0.60 dB
+     - 0.51 dB
+     - 0.77 dB
+     - transfer
+   * - Intercept, mean ± 3σ of 30 samples
+     - within ±4 dB
+     - -0.67 dB to 1.93 dB
+     -  
+     -  
+     - transfer
+   * - Error against the ideal law, mean + 3σ of 30 samples
+     - at most 10 %
+     - 8.42 %
+     -  
+     -  
+     - transfer
+   * - Slope, mean ± 3σ of 30 samples
+     - 47.3 nA to 52.3 nA
+     - 45.8 nA to 54.9 nA (open)
+     -  
+     -  
      - transfer
    * - Slope change, 0 C and 70 C against 27 C
      - at most 3 %
-     - 1.22 %
-     - 1.66 %
-     - 0.527 %
+     - 0.92 %
+     - 0.99 %
+     - 0.99 %
      - tempco
    * - Supply power at 30 nA (tt row)
      - at most 4 uW
-     - 0.96 uW
-     - 0.715 uW
-     - 1.44 uW
+     - 1.15 uW
+     - 0.88 uW
+     - 1.65 uW
      - power
    * - Supply current with EN low (ff_hot row)
      - at most 20 nA
-     - 3.08 nA
-     - 2.83 nA
-     - 3.4 nA
+     - 4.42 nA
+     - 4.05 nA
+     - 4.87 nA
      - pd
    * - Wake-up at 3 nA to within 2.47 nA (ss_cold row)
      - at most 200 us
-     - 89.7 us
-     - 99.9 us
-     - 95.7 us
+     - 134 us
+     - 135 us
+     - 157 us
+     - wakeup
+   * - Charge of IOUT above 130 nA after EN
+     - at most 0.1 pC
+     - 0.00004 pC
+     - 0.00003 pC
+     - 0.00008 pC
      - wakeup
    * - Whole-IP slope per decade (tt row)
      - 47.3 nA to 52.3 nA
-     - 48.7 nA
-     - 49.5 nA
-     - 48.9 nA
+     - 50.14 nA
+     - 49.26 nA
+     - 51.17 nA
      - function
    * - Whole-IP error at 3, 30, 300 nA
      - at most 10 % of 123.4 nA
-     - 2.66 %
-     - 1.53 %
-     - 2.42 %
+     - 1.37 %
+     - 2.27 %
+     - 2.11 %
      - function
    * - Worst phase margin of every loop
      - at least 45 deg
-     - 72.1 deg
-     - 71.5 deg
-     - 72.8 deg
+     - 65.7 deg
+     - 67.3 deg
+     - 66.4 deg
      - stability
    * - Supply ramp in 10 us, 30 nA
      - at most 200 us
-     - 166 us
-     - 160 us
-     - 181 us
+     - 133 us
+     - 149 us
+     - 109 us
      - startup
+   * - Supply, IB2 and IB4 ramp in 10 us, 30 nA
+     - at most 200 us
+     - 130 us
+     - 157 us
+     - 109 us
+     - startup_bias
    * - Supply ramp in 10 us, 3 nA, pin from 0 V
      - at most 200 us
-     - 94.2 us
-     - 108 us
-     - 100 us
+     - 111 us
+     - 233 us (open)
+     - @S3N_FF@
      - startup_3n
    * - READY after EN, WAKE = 24
      - 242 us to 270 us
@@ -109,33 +136,56 @@ not drawn yet, and the real-number model is not written yet.
      - 255 us
      - 245 us
      - wakeup
-   * - READY after a 10 us supply ramp
-     - 242 us to 270 us
-     - 249 us
-     - 259 us
-     - 249 us
-     - startup
-   * - READY margin after settling, 1 ms supply ramp
-     - at least 0 us
-     - 198 us
-     - 197 us
-     - 199 us
-     - startup_slow
-   * - V(IIN) when restart falls, 3 nA
+   * - Multiplier ratio, worst over Iref and Ix
+     - at most 2 %
+     - 3.12 % (open)
+     - 2.83 % (open)
+     - 3.61 % (open)
+     - muldiv_dc
+   * - Reference pair drain difference
+     - at most 27 mV
+     - 1.66 mV
+     - 0.19 mV
+     - 3.39 mV
+     - stage_dc
+   * - IIN pin at 3 nA and 300 nA
      - printed
-     - 1.04 V
-     - 1.13 V
-     - 0.933 V
-     - wakeup
+     - 0.74 V to 1.05 V
+     - 0.85 V to 1.14 V
+     - 0.59 V to 0.93 V
+     - transfer
+   * - Folder
+     - Contents
+   * - xschem
+     - leaf schematics (la_core, la_stage, la_muldiv, la_out, la_bias, la_pwr) and xschemrc
+   * - layout
+     - la_core.tcl (Magic) and the script that draws its picture
+   * - spice
+     - la_analog.spice and logamp.spice, the levels above the leaves
+   * - rtl
+     - wake_seq.sv
+   * - benches
+     - the sign-off benches, their fixtures, and block benches in benches/blocks
+   * - scripts
+     - Tcl measurements, the stability and leakage benches, synthesis and the gate-level SPICE writer
+   * - signoff
+     - logamp.toml, crossings.toml, core.toml, the copied limits, and the pending list
+   * - tests
+     - tcltest suites, the sequencer's RTL bench, cases
+   * - doc
+     - datasheet, design review, design failures, layout, crossings
 
 Operation
 ---------
 
 The input stage holds the IIN pin with a source follower (MF) on the gate of the input log
-device MA. MF carries the resistor current alone, and a pMOS and an nMOS mirror copy it into
-the multiplier as Ix. The reference stage is the same cell at 15 nA against 7.5 nA and gives
-Iref. The multiplier-divider's four pfet_01v8_lvt units of one size form Iout = Ib4 Ix / Iref,
-and a self-cascoded nMOS mirror sinks Iout at the IOUT pin.
+device MA. MF carries the resistor current alone, and a pMOS and an nMOS mirror, each of two units a side
+behind about 2 MOhm of source resistance, copy it into the multiplier as Ix. Cascodes hold the
+drains of each log pair at one level. The reference stage is the same cell at 45 nA against
+22.5 nA and gives Iref. The multiplier-divider's pfet_01v8_lvt units (4, 8, 5 and 10 of one size
+for M9, M10, M11 and M12, so both pairs run at equal density) form Iout = Ib4 Ix / Iref, and a
+cascoded nMOS mirror sinks Iout at the IOUT pin through a gate that stays open until restart
+ends.
 
 The wake-up sequence after EN rises is:
 
@@ -161,22 +211,21 @@ Power-down and supply ramps
 Series switches on the ground side open every branch from VDD, the log devices' gates are
 clamped, and the sequencer's rail is switched off by a pfet_01v8_hvt header. The IB2 and IB4
 input devices stay on from the bench currents, so the slowest bias nodes are ready at wake-up.
+A follower drives the IB2 copy gates, so the 1 nA charges only its own pin, and during restart
+the 1 nA nodes are precharged and the IB4 pMOS gates pulled to their level, so the macro also
+starts when IB2 and IB4 ramp with the supply (startup_bias).
 On a supply ramp with EN tied to VDD the supply detector keeps the sequencer in reset and
 restart asserted until VDD has passed its threshold.
 
-At EN rising the multiplier's gates start from VSS, where power-down holds them, so IOUT
-carries a current spike of a few hundred nanoamperes for about 2 us. READY is low then.
+At EN rising IOUT is held at 0 until restart ends. The wakeup bench reads under 0.0001 pC
+above 130 nA at every corner, from a spike of under 100 ns when the output gate closes.
 
 Crossings
 ---------
 
-The corners were also crossed once, by hand and outside CI, on the schematic. At ff_hot with
-VDD at 1.6 V the transfer, tempco, stability and block DC benches meet every row (slope
-47.95 nA a decade, conformance 0.28 dB, worst phase margin 73 deg, supply detector at
-1.24 V). With the resistors' corner against the transistors' the transfer deck gives 51.6 nA
-a decade and 0.23 dB (ss devices, low resistors, 0 C, 1.6 V) and 45.8 nA a decade and
-0.13 dB (ff devices, high resistors, 70 C, 2.0 V). The slope moves because Iref follows R and
-the multiplier's ratio depends on how far Iref is from Ib4.
+The crossing corners (fast devices hot at 1.6 V, slow devices cold at 2.0 V, and each device
+corner against the other resistor corner) are in doc/crossings.rst, with the short benches
+that CI runs there and the whole-IP benches run once by ``make crossings``.
 
 Plots
 -----
@@ -184,3 +233,9 @@ Plots
 .. image:: plots/transfer.png
 
 .. image:: plots/wakeup.png
+
+.. image:: plots/la_core.png
+
+The first two plots are from the first cut's sign-off run and are not yet redrawn from the
+repaired circuit. The layout is drawn from ``build/layout/la_core.gds`` by
+``make layout_plot``.

@@ -64,8 +64,8 @@ once at the crossing corners, outside CI (doc/crossings.rst).
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.6 V to 2.0 V | one supply for the analog blocks and the sequencer |
-| IIN | current into the pin | 3 nA to 300 nA | electrode current, pin held near 0.8 V to 1.2 V |
-| IOUT | current into the pin | 0 to 130 nA, pin at 0.5 V to VDD - 0.2 V | log-coded output, 0 while powered down |
+| IIN | current into the pin | 3 nA to 300 nA | electrode current; the pin sits at 0.59 V to 1.14 V over the sign-off corners (transfer) |
+| IOUT | current into the pin | 0 to 130 nA, pin at 0.5 V to VDD - 0.2 V | log-coded output, 0 while powered down and until restart ends |
 | IB2 | current into the pin | 1 nA | intercept bias |
 | IB4 | current into the pin | 15 nA | gain bias and the source of every internal bias |
 | EN | CMOS input | | 1 runs the IP, 0 powers it down |
@@ -75,57 +75,50 @@ once at the crossing corners, outside CI (doc/crossings.rst).
 
 ## Results
 
-Every figure is from the schematic (xschem netlists with estimated wire loads), simulated by
-`signoff run signoff/logamp.toml` in `.ci/run` on a fresh clone on 2026-12-23. The row of the
-specification applies at the corner named in parentheses; the other corners are printed by the
-same bench. The intercept spread over 30 fixed-seed mismatch samples at tt is 1.52 dB at
-3 sigma (limit 4 dB). Nothing here comes from an extracted layout or from a model: la_core is
-not drawn yet, and the real-number model is not written yet.
+Every figure below is from `signoff run` in the clean-clone CI run (`.ci/run`, empty HOME) of
+2026-12-23, on the schematics of la_stage, la_muldiv, la_out, la_bias and la_pwr with la_core
+simulated from its extracted layout (Magic, parasitics "c"). The row applies at the corner in
+parentheses, and the other corners are printed by the same bench. Nothing here comes from a
+model, which is not written yet. The crossing corners are in doc/crossings.rst and the drawn
+core in doc/layout.rst.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Log conformance, 3 nA to 300 nA | at most 1.5 dB | 0.169 dB | 0.166 dB | 0.269 dB | transfer |
-| Slope per decade (analog blocks, DC) | printed | 48.5 nA | 49.3 nA | 48.7 nA | transfer |
-| Intercept (nominal) | within ±4 dB (3σ of mismatch at tt: 1.52 dB) | 0.159 dB | 0.355 dB | 0.289 dB | transfer |
-| Slope change, 0 C and 70 C against 27 C | at most 3 % | 1.22 % | 1.66 % | 0.527 % | tempco |
-| Supply power at 30 nA (tt row) | at most 4 uW | 0.96 uW | 0.715 uW | 1.44 uW | power |
-| Supply current with EN low (ff_hot row) | at most 20 nA | 3.08 nA | 2.83 nA | 3.4 nA | pd |
-| Wake-up at 3 nA to within 2.47 nA (ss_cold row) | at most 200 us | 89.7 us | 99.9 us | 95.7 us | wakeup |
-| Whole-IP slope per decade (tt row) | 47.3 nA to 52.3 nA | 48.7 nA | 49.5 nA | 48.9 nA | function |
-| Whole-IP error at 3, 30, 300 nA | at most 10 % of 123.4 nA | 2.66 % | 1.53 % | 2.42 % | function |
-| Worst phase margin of every loop | at least 45 deg | 72.1 deg | 71.5 deg | 72.8 deg | stability |
-| Supply ramp in 10 us, 30 nA | at most 200 us | 166 us | 160 us | 181 us | startup |
-| Supply ramp in 10 us, 3 nA, pin from 0 V | at most 200 us | 94.2 us | 108 us | 100 us | startup_3n |
+| Log conformance, 3 nA to 300 nA | at most 1.5 dB | 0.424 dB | 0.450 dB | 0.460 dB | transfer |
+| Slope per decade (analog blocks, DC) | printed | 50.08 nA | 49.17 nA | 51.15 nA | transfer |
+| Intercept (nominal) | within ±4 dB at 3σ (tt) | 0.60 dB | 0.51 dB | 0.77 dB | transfer |
+| Intercept, mean ± 3σ of 30 samples | within ±4 dB | -0.67 dB to 1.93 dB | | | transfer |
+| Error against the ideal law, mean + 3σ of 30 samples | at most 10 % | 8.42 % | | | transfer |
+| Slope, mean ± 3σ of 30 samples | 47.3 nA to 52.3 nA | 45.8 nA to 54.9 nA (open) | | | transfer |
+| Slope change, 0 C and 70 C against 27 C | at most 3 % | 0.92 % | 0.99 % | 0.99 % | tempco |
+| Supply power at 30 nA (tt row) | at most 4 uW | 1.15 uW | 0.88 uW | 1.65 uW | power |
+| Supply current with EN low (ff_hot row) | at most 20 nA | 4.42 nA | 4.05 nA | 4.87 nA | pd |
+| Wake-up at 3 nA to within 2.47 nA (ss_cold row) | at most 200 us | 134 us | 135 us | 157 us | wakeup |
+| Charge of IOUT above 130 nA after EN | at most 0.1 pC | 0.00004 pC | 0.00003 pC | 0.00008 pC | wakeup |
+| Whole-IP slope per decade (tt row) | 47.3 nA to 52.3 nA | 50.14 nA | 49.26 nA | 51.17 nA | function |
+| Whole-IP error at 3, 30, 300 nA | at most 10 % of 123.4 nA | 1.37 % | 2.27 % | 2.11 % | function |
+| Worst phase margin of every loop | at least 45 deg | 65.7 deg | 67.3 deg | 66.4 deg | stability |
+| Supply ramp in 10 us, 30 nA | at most 200 us | 133 us | 149 us | 109 us | startup |
+| Supply, IB2 and IB4 ramp in 10 us, 30 nA | at most 200 us | 130 us | 157 us | 109 us | startup_bias |
+| Supply ramp in 10 us, 3 nA, pin from 0 V | at most 200 us | 111 us | 233 us (open) | @S3N_FF@ | startup_3n |
 | READY after EN, WAKE = 24 | 242 us to 270 us | 245 us | 255 us | 245 us | wakeup |
-| READY after a 10 us supply ramp | 242 us to 270 us | 249 us | 259 us | 249 us | startup |
-| READY margin after settling, 1 ms supply ramp | at least 0 us | 198 us | 197 us | 199 us | startup_slow |
-| V(IIN) when restart falls, 3 nA | printed | 1.04 V | 1.13 V | 0.933 V | wakeup |
+| Multiplier ratio, worst over Iref and Ix | at most 2 % | 3.12 % (open) | 2.83 % (open) | 3.61 % (open) | muldiv_dc |
+| Reference pair drain difference | at most 27 mV | 1.66 mV | 0.19 mV | 3.39 mV | stage_dc |
+| IIN pin at 3 nA and 300 nA | printed | 0.74 V to 1.05 V | 0.85 V to 1.14 V | 0.59 V to 0.93 V | transfer |
 
-The time of each run, one ngspice thread on a machine shared with the other runs, is read
-from the timestamps of its run folder in the same sign-off run. That whole CI run took 21 minutes (1287 s) on 8 cores: 16 minutes in the spec
-check and 5 minutes in the two planted faults, each of which reruns its row at every corner.
-
-| Bench | What it runs | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| transfer | DC sweep, 11 points (and 30 mismatch samples at tt) | 2 s | 2 s | 2 s |
-| tempco | DC sweep at 0 C, 27 C, 70 C | 7 s | 7 s | 7 s |
-| stability | 15 loop-gain runs | 15 s | 14 s | 16 s |
-| muldiv_dc | DC operating points of la_muldiv and la_out | 0 s | 0 s | 0 s |
-| leakage | 150 us transient, EN low |  |  | 40 s |
-| function | 820 us whole-IP transient | 200 s | 214 s | 199 s |
-| power | 400 us whole-IP transient | 106 s | 85 s | 104 s |
-| pd | 150 us whole-IP transient, EN low | 35 s | 28 s | 46 s |
-| wakeup | 1.01 ms whole-IP transient with DC reference | 313 s | 353 s | 344 s |
-| startup | 1.01 ms whole-IP transient with DC reference | 352 s | 343 s | 366 s |
-| startup_3n | 1.01 ms whole-IP transient with DC reference | 334 s | 319 s | 318 s |
-| startup_slow | 1.7 ms whole-IP transient with DC reference | 507 s | 533 s | 552 s |
+IOUT is held at 0 while EN is low and until restart falls after EN rises. The wakeup bench
+still prints a peak of 320 nA to 470 nA, which is a spike of under 100 ns when the output gate
+closes and carries under 0.0001 pC. After a supply ramp, with no restart hold on the path that
+starts the reference stage, IOUT carries up to 28 pC above full scale at tt before READY
+(startup bench).
 
 ### Not met or not built yet
 
-signoff/pending lists what is open, and `signoff run` prints it: the real-number model and its
-rows, the sequencer's flow and its rows, the drawn core and its extracted conformance, and the
-planted faults that come with those parts. Every row of the specification that has a bench is
-met on the schematic at every corner where it applies.
+signoff/pending lists what is open, and `signoff run` prints it: the slope spread over
+mismatch and the multiplier ratio over its grid (each with three recorded attempts in
+doc/failures.rst), the start-up at 3 nA from a discharged pin at ss_cold (which the first cut
+met and the repaired stages miss), two crossing misses of the whole-IP benches, the
+real-number model and its rows, and the sequencer's command benches and flow.
 
 ## Files
 
