@@ -6,7 +6,7 @@
 Xcore da_in ga_in gb_in db_in vs_in da_ref ga_ref gb_ref db_ref vs_ref vss la_core
 
 * input stage
-Xstage_in iin da_in ga_in gb_in nb_in db_in vs_in ix vss nb_in en en en_b restart restart_b vdd vss la_stage
+Xstage_in iin da_in ga_in gb_in nb_in db_in vs_in ix vss nb_in vdd en en_b restart restart_b vdd vss la_stage
 
 * reference stage, kept running through restart so Iref is valid when it ends;
 * its restart input follows en_b, so its header opens only in power-down

@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 120 420 0 1 {name=l13 lab=nb}
 C {devices/lab_pin.sym} 80 450 0 0 {name=l14 lab=cg}
 C {devices/lab_pin.sym} 120 480 0 1 {name=l15 lab=db}
 C {devices/lab_pin.sym} 120 450 0 1 {name=l16 lab=vss}
-T {gate on cg: IIN in the reference stage, en in the input stage (a plain switch there, no cascode pole in its 1 nA loop)} 145 485 0 0 0.2 0.2 {}
+T {gate on cg: IIN in the reference stage, vdd in the input stage (a plain switch, no cascode pole in its 1 nA loop)} 145 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MS W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l18 lab=nb}
@@ -383,7 +383,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5700 0 0 0 {name=CFA model=cap_mim_m3_1 W=18 L
 C {devices/lab_pin.sym} 5700 -30 0 1 {name=l261 lab=ia}
 C {devices/lab_pin.sym} 5700 30 0 1 {name=l262 lab=ca}
 T {reference stage: feedforward from ia to ga (ca on ga_ref); input stage: IIN to ground (ca on vss)} 5725 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5700 150 0 0 {name=CNR model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5700 150 0 0 {name=CNR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5700 120 0 1 {name=l263 lab=nb}
 C {devices/lab_pin.sym} 5700 180 0 1 {name=l264 lab=cb}
 T {reference stage: nb to ground (cb on vss); input stage: shorted (cb on nb)} 5725 185 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@ Log stage loop gain
 
 * devices under test, each loop opened by a probe between the cells
 Xcore da_in_c ga_in gb_in_c db_in vs_in da_ref_c ga_ref gb_ref_c db_ref vs_ref 0 la_core
-Xin iin da_in_s ga_in gb_in_s nb_in db_in vs_in ix 0 nb_in en en en_b restart restart_b vdd 0 la_stage
+Xin iin da_in_s ga_in gb_in_s nb_in db_in vs_in ix 0 nb_in vdd en en_b restart restart_b vdd 0 la_stage
 Xref ia_ref da_ref_s ga_ref gb_ref_s nb_ref db_ref vs_ref iref ga_ref 0 ia_ref en en_b en_b en vdd 0 la_stage
 
 * supply and controls, running
@@ -15,8 +15,8 @@ Vrestart restart 0 0
 Vrestart_b restart_b 0 {vdd}
 
 * Middlebrook probes: a series voltage and a shunt current into the load side.
-* The A loops open at the wire from the core's A drain to the stage's cascode,
-* which the core drives. The B loops open at the gb wire, which the stage drives.
+* The A loops open at the core's A drain wire, which the core drives. The B loops
+* open at the gb wire, which the stage drives.
 Vpa_in da_in_s da_in_c dc 0 ac {probe_a_in*voltage}
 Ipa_in 0 da_in_s dc 0 ac {probe_a_in*(1-voltage)}
 Vpb_in gb_in_c gb_in_s dc 0 ac {probe_b_in*voltage}

@@ -2,7 +2,7 @@ Log stage power-down current
 
 * devices under test
 Xcore da_in ga_in gb_in db_in vs_in da_ref ga_ref gb_ref db_ref vs_ref 0 la_core
-Xin iin da_in ga_in gb_in nb_in db_in vs_in ix 0 nb_in en en en_b restart restart_b vdd_stage 0 la_stage
+Xin iin da_in ga_in gb_in nb_in db_in vs_in ix 0 nb_in vdd en en_b restart restart_b vdd_stage 0 la_stage
 Xref ia_ref da_ref ga_ref gb_ref nb_ref db_ref vs_ref iref ga_ref 0 ia_ref en en_b en_b en vdd_stage 0 la_stage
 
 * supply, with the stages on their own meter
