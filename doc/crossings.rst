@@ -78,7 +78,7 @@ below are from the clean-clone CI run of 2026-12-23.
      - 48.3 deg
      - 61.8 deg
      - 59.4 deg
-     - see the CI run
+     - 56.63 deg
    * - Multiplier ratio, worst over the grid
      - at most 2 %
      - 3.73 % (open)
@@ -92,8 +92,7 @@ Whole-IP benches, once
 ``make crossings`` runs function, wakeup, startup and pd once at the crossings, outside CI.
 The figures below are from ``signoff sim build/crossings/whole.toml function wakeup startup pd
 --corner ff_hot_lv,ss_cold_hv,ss_rlow,ff_rhigh -j 3`` on 2026-12-23 (the command that
-``make crossings`` runs, with three cores), on the schematic with la_core extracted. A blank
-cell is a run that had not ended when these notes were written.
+``make crossings`` runs, with three cores), on the schematic with la_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -130,16 +129,16 @@ cell is a run that had not ended when these notes were written.
      - 255 us
    * - startup, settling at 30 nA
      - at most 200 us
-     - @STARTUP_FF_HOT_LV@
+     - 93.7 us
      - 215 us (missed)
      - 139 us
-     - @STARTUP_FF_RHIGH@
+     - 126.8 us
    * - pd, supply current with EN low
      - at most 20 nA (ff_hot)
      - 4.51 nA
-     - @PD_SS_COLD_HV@
-     - @PD_SS_RLOW@
-     - @PD_FF_RHIGH@
+     - 4.39 nA
+     - 4.06 nA
+     - 4.85 nA
 
 Two crossings miss the settling limit. At ff_rhigh the wake-up at 3 nA settles after READY,
 and at ss_cold_hv the start-up at 30 nA takes 215 us. Both are listed on signoff/pending with
