@@ -11,16 +11,17 @@ netlist::require_signoff_env
 # give each leaf its own supply net and bring it out through both levels
 set analog [netlist::read_file spice/la_analog.spice]
 set logamp [netlist::read_file spice/logamp.spice]
+set cells [netlist::read_file $env(SIGNOFF_NETLIST)]
 set leaves {stage_in Xstage_in stage_ref Xstage_ref muldiv Xmuldiv out Xout bias Xbias}
 set nets {}
 foreach {leaf instance} $leaves {
-    set pin [netlist::pin_on $analog $instance vdd]
+    set pin [netlist::port_pin $analog $instance $cells vdd]
     lassign [netlist::rename_pin $analog $instance $pin _$leaf] analog node
     lappend nets vdd_$leaf
 }
 set analog [netlist::add_ports $analog la_analog $nets]
 set logamp [netlist::add_nodes $logamp Xanalog $nets]
-set pin [netlist::pin_on $logamp Xpwr vdd]
+set pin [netlist::port_pin $logamp Xpwr $cells vdd]
 lassign [netlist::rename_pin $logamp Xpwr $pin _pwr] logamp node
 lappend nets vdd_pwr
 set logamp [netlist::add_ports $logamp logamp $nets]

@@ -88,3 +88,24 @@ proc netlist::require_signoff_env {} {
         }
     }
 }
+
+# Pin number of an instance's pin that is the named port of its cell, from the cell's .subckt line
+proc netlist::port_pin {text instance cells port} {
+    foreach line [split $text \n] {
+        set fields [fields $line]
+        if {![string equal -nocase [lindex $fields 0] $instance]} continue
+        set cell [lindex $fields end]
+        if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $cells -> ports]} {
+            error "no .subckt $cell for $instance"
+        }
+        set position [lsearch -exact [fields $ports] $port]
+        if {$position < 0} {
+            error "$cell has no port $port"
+        }
+        if {$position + 1 >= [llength $fields] - 1} {
+            error "$instance has fewer pins than $cell has ports"
+        }
+        return [expr {$position + 1}]
+    }
+    error "instance $instance not found"
+}

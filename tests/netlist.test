@@ -41,4 +41,20 @@ test add-nodes {nodes go ahead of the cell name} -body {
     netlist::add_nodes "Xa a b cell\nXb b c cell" Xa {c d}
 } -result "Xa a b c d cell\nXb b c cell"
 
+test port-pin-named {the supply pin is found by its port name where two pins share the net} -body {
+    netlist::port_pin "Xa vdd en vdd vss cell" Xa ".subckt cell cg en vdd vss\n.ends" vdd
+} -result 3
+
+test port-pin-first {a port listed first reads pin 1} -body {
+    netlist::port_pin "Xa vdd en vdd vss cell" Xa ".subckt cell cg en vdd vss\n.ends" cg
+} -result 1
+
+test port-pin-missing {a cell without the port fails} -body {
+    netlist::port_pin "Xa en vss cell" Xa ".subckt cell en vss\n.ends" vdd
+} -returnCodes error -match glob -result {*no port vdd*}
+
+test port-pin-no-cell {an instance of an unknown cell fails} -body {
+    netlist::port_pin "Xa en vss other" Xa ".subckt cell en vss\n.ends" vdd
+} -returnCodes error -match glob -result {*no .subckt other*}
+
 cleanupTests
