@@ -80,7 +80,7 @@ printed by the same bench. Rows marked open stand on signoff/pending with their 
      - at most 20 nA
      - 4.42 nA
      - 4.05 nA
-     - 4.87 nA
+     - 1.99 nA (after the CI run, signoff sim pd at ff_hot)
      - pd
    * - Wake-up at 3 nA to within 2.47 nA (ss_cold row)
      - at most 200 us

@@ -136,10 +136,11 @@ Start-up kick drawing current in power-down
 Bias leakage with the larger reference copies
    Six and three pMOS units now set the reference pair's 45 nA and 22.5 nA, and with pg4 kept
    warm at about 1 nA they leaked 3.87 nA against the 3 nA line of la_bias (leakage at
-   ff_hot). The warm device is now 0.42/40 in two 0.42/20 halves (the kit bins L up to 20),
-   and the restart pull-down brings pg4 to its level at EN, so la_bias leaks 2.29 nA.
-   The leakage bench itself failed on the new la_stage, whose input instance has two pins on
-   vdd, so it now finds each leaf's supply pin by its port name.
+   ff_hot). A warm device of 0.42/40 in two 0.42/20 halves left their middle node without a
+   DC level, and the wakeup deck at ss_cold found no operating point. The warm device is
+   removed, because the restart pull-down now brings pg4 to its level at EN, and la_bias leaks
+   0.99 nA. The leakage bench itself failed on the new la_stage, whose input instance has two
+   pins on vdd, so it now finds each leaf's supply pin by its port name.
 
 Power-down current of the bias copies
    Nineteen of the twenty IB2 copy units open in power-down. With all twenty on one node the

@@ -92,7 +92,7 @@ core in doc/layout.rst.
 | Slope, mean ± 3σ of 30 samples | 47.3 nA to 52.3 nA | 45.8 nA to 54.9 nA (open) | | | transfer |
 | Slope change, 0 C and 70 C against 27 C | at most 3 % | 0.92 % | 0.99 % | 0.99 % | tempco |
 | Supply power at 30 nA (tt row) | at most 4 uW | 1.15 uW | 0.88 uW | 1.65 uW | power |
-| Supply current with EN low (ff_hot row) | at most 20 nA | 4.42 nA | 4.05 nA | 4.87 nA | pd |
+| Supply current with EN low (ff_hot row) | at most 20 nA | 4.42 nA | 4.05 nA | 1.99 nA | pd |
 | Wake-up at 3 nA to within 2.47 nA (ss_cold row) | at most 200 us | 134 us | 135 us | 157 us | wakeup |
 | Charge of IOUT above 130 nA after EN | at most 0.1 pC | 0.00004 pC | 0.00003 pC | 0.00008 pC | wakeup |
 | Whole-IP slope per decade (tt row) | 47.3 nA to 52.3 nA | 50.14 nA | 49.26 nA | 51.17 nA | function |
@@ -105,6 +105,10 @@ core in doc/layout.rst.
 | Multiplier ratio, worst over Iref and Ix | at most 2 % | 3.12 % (open) | 2.83 % (open) | 3.61 % (open) | muldiv_dc |
 | Reference pair drain difference | at most 27 mV | 1.66 mV | 0.19 mV | 3.39 mV | stage_dc |
 | IIN pin at 3 nA and 300 nA | printed | 0.74 V to 1.05 V | 0.85 V to 1.14 V | 0.59 V to 0.93 V | transfer |
+
+The pd figure at ff_hot (1.99 nA) and the wakeup figure at ss_cold (132 us in a
+`signoff sim` run; 135 us in the CI run) are from the last la_bias change, which removed the
+pg4 warm device after that CI run. The tt and ss_cold pd figures are from before it.
 
 IOUT is held at 0 while EN is low and until restart falls after EN rises. The wakeup bench
 still prints a peak of 320 nA to 470 nA, which is a spike of under 100 ns when the output gate
