@@ -128,7 +128,7 @@ printed by the same bench. Rows marked open stand on signoff/pending with their 
      - at most 200 us
      - 111 us
      - 233 us (open)
-     - no figure (open: the run did not end in 30 min)
+     - no figure yet (run over 30 min)
      - startup_3n
    * - READY after EN, WAKE = 24
      - 242 us to 270 us

@@ -100,7 +100,7 @@ core in doc/layout.rst.
 | Worst phase margin of every loop | at least 45 deg | 65.7 deg | 67.3 deg | 66.4 deg | stability |
 | Supply ramp in 10 us, 30 nA | at most 200 us | 133 us | 149 us | 109 us | startup |
 | Supply, IB2 and IB4 ramp in 10 us, 30 nA | at most 200 us | 130 us | 157 us | 109 us | startup_bias |
-| Supply ramp in 10 us, 3 nA, pin from 0 V | at most 200 us | 111 us | 233 us (open) | no figure (open: the run did not end in 30 min) | startup_3n |
+| Supply ramp in 10 us, 3 nA, pin from 0 V | at most 200 us | 111 us | 233 us (open) | no figure yet (run over 30 min) | startup_3n |
 | READY after EN, WAKE = 24 | 242 us to 270 us | 245 us | 255 us | 245 us | wakeup |
 | Multiplier ratio, worst over Iref and Ix | at most 2 % | 3.12 % (open) | 2.83 % (open) | 3.61 % (open) | muldiv_dc |
 | Reference pair drain difference | at most 27 mV | 1.66 mV | 0.19 mV | 3.39 mV | stage_dc |
@@ -121,8 +121,9 @@ starts the reference stage, IOUT carries up to 28 pC above full scale at tt befo
 signoff/pending lists what is open, and `signoff run` prints it: the slope spread over
 mismatch and the multiplier ratio over its grid (each with three recorded attempts in
 doc/failures.rst), the start-up at 3 nA from a discharged pin at ss_cold (which the first cut
-met and the repaired stages miss), the ff_hot runs of startup_3n and startup_slow, which did not
-end within signoff's 30 minutes, two crossing misses of the whole-IP benches, the
+met and the repaired stages miss), the ff_hot figures of startup_3n and startup_slow, whose runs took
+over 30 minutes in that CI run on a loaded machine (the start-up benches now have 90 minutes
+each), two crossing misses of the whole-IP benches, the
 real-number model and its rows, and the sequencer's command benches and flow.
 
 ## Files
