@@ -30,21 +30,6 @@ proc netlist::rename_pin {text instance pin suffix} {
     return [list [join $result \n] $node]
 }
 
-# Pin number of the one pin of an instance that is on a given node
-proc netlist::pin_on {text instance node} {
-    foreach line [split $text \n] {
-        set fields [fields $line]
-        if {[string equal -nocase [lindex $fields 0] $instance]} {
-            set pins [lsearch -exact -all [lrange $fields 1 end-1] $node]
-            if {[llength $pins] != 1} {
-                error "$instance has [llength $pins] pins on $node"
-            }
-            return [expr {[lindex $pins 0] + 1}]
-        }
-    }
-    error "instance $instance not found"
-}
-
 # Append ports to a .subckt line
 proc netlist::add_ports {text subckt ports} {
     if {![regsub -line "^(\\.subckt $subckt .*)\$" $text "\\1 [join $ports]" text]} {

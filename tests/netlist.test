@@ -17,18 +17,6 @@ test rename-pin-past {a pin past the nodes fails} -body {
     netlist::rename_pin "Xa n1 n2 cell" Xa 3 _brk
 } -returnCodes error -match glob -result {*no pin 3*}
 
-test pin-on {the pin on a node is found, not the cell name} -body {
-    netlist::pin_on "Xa en vdd vss vdd_cell" Xa vdd
-} -result 2
-
-test pin-on-twice {a node on two pins fails} -body {
-    netlist::pin_on "Xa vdd vdd vss cell" Xa vdd
-} -returnCodes error -match glob -result {*2 pins on vdd*}
-
-test pin-on-none {a node on no pin fails} -body {
-    netlist::pin_on "Xa en vss cell" Xa vdd
-} -returnCodes error -match glob -result {*0 pins on vdd*}
-
 test add-ports {ports go at the end of the .subckt line} -body {
     netlist::add_ports ".subckt top a b\nXa a b cell\n.ends" top {c d}
 } -result ".subckt top a b c d\nXa a b cell\n.ends"
