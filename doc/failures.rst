@@ -54,12 +54,26 @@ Stage mirrors and reference pair over mismatch
 
 Start-up at 3 nA from a discharged pin
    With the cascoded, degenerated stages the supply ramp at 3 nA with the pin starting at 0 V
-   (startup_3n at ss_cold) settles in 233 us, where the first cut took 108 us. The restart
-   pull-up leaves IIN at about 1.06 V, above its 0.85 V operating level, and the output stays
-   near 0 for about 200 us after restart while the pin comes down. Runs without the nb_in
-   precharge (216 us), without both 1 nA precharges (476 us) and without the pg4 pull-down
-   (248 us) put the cause in the stages, not in la_bias. It is not mended yet and stands on
-   signoff/pending.
+   (startup_3n at ss_cold) settled in 233 us, where the first cut took 108 us. Probes of that
+   run showed the input loop and the pin at their levels about 25 us after restart; what
+   stayed slow was the multiplier's gate node ix. During the ramp the gates of M9 to M12
+   (about 15 pF on ix) rise with VDD through their gate capacitance to about 1.5 V, and
+   nothing sinks current from them during restart: the input stage's mirrors are off behind
+   their restart header, and at ss_cold the reference stage runs only from about 40 us. After
+   restart, ix then fell to its 0.56 V level at the rate Ix (about 25 nA) allows.
+   Attempts, each a startup_3n run at ss_cold: la_bias without the nb_in precharge (216 us),
+   without both 1 nA precharges (476 us) and without the pg4 pull-down (248 us); then, in
+   copies of the deck with the settling read from the waveform, la_stage without the ga-gb
+   restart switch (about 240 us), also without the hold stack's restart switch (about 230 us),
+   with the mirror header on en_b instead of restart (about 225 us), and with a 22 nA
+   keep-alive sink from la_bias on the stage mirror during restart (about 170 us). The fix holds the
+   multiplier in its power-down state during restart as well: M18 (the switch of s1) and M19
+   (the gate clamp) now follow restart, so the gates start below their levels after any ramp,
+   and the diodes pull them up in a few microseconds. The multiplier then wakes at the end of
+   restart, which put 2.7 pC above 130 nA into IOUT at ff_hot (wakeup); la_out's output switch
+   now opens about 20 us after restart falls (an RC of 12 res_xhigh_po units and four pMOS
+   capacitors), and wakeup_output_charge reads 0 pC. startup_3n at ss_cold: 130 us
+   (signoff sim, schematic with la_core extracted).
 
 Slope spread over mismatch, three attempts
    The row asks for the slope within 47.3 to 52.3 nA/dec at mean plus and minus 3 sigma,

@@ -59,15 +59,15 @@ T {two 4/20 units a side keep the mirror mismatch near 0.7%} 260 290 0 0 0.2 0.2
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 1 {name=l33 lab=d5}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l34 lab=iout}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l35 lab=restart_b}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l35 lab=rel}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M8 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l37 lab=d5}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l38 lab=iout}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l39 lab=restart}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l39 lab=rel_b}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l40 lab=vdd}
-T {transmission gate holds IOUT at 0 until restart falls,} 1260 90 0 0 0.2 0.2 {}
-T {while the mirror is already biased} 1260 120 0 0 0.2 0.2 {}
+T {transmission gate holds IOUT at 0 until about 20 us after restart falls,} 1260 90 0 0 0.2 0.2 {}
+T {while the mirror and the multiplier, which restart holds off, come up} 1260 120 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1700 100 0 0 {name=CW_g value=5f}
 C {devices/lab_pin.sym} 1700 70 0 1 {name=l41 lab=g}
 C {devices/lab_pin.sym} 1700 130 0 1 {name=l42 lab=vss}
@@ -77,3 +77,101 @@ C {devices/lab_pin.sym} 1850 130 0 1 {name=l44 lab=vss}
 C {devices/capa.sym} 2000 100 0 0 {name=CW_iout value=3f}
 C {devices/lab_pin.sym} 2000 70 0 1 {name=l45 lab=iout}
 C {devices/lab_pin.sym} 2000 130 0 1 {name=l46 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 700 0 0 {name=RR1 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 670 0 1 {name=l101 lab=restart_b}
+C {devices/lab_pin.sym} 200 730 0 1 {name=l102 lab=rr1}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l103 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 360 700 0 0 {name=RR2 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 360 670 0 1 {name=l104 lab=rr1}
+C {devices/lab_pin.sym} 360 730 0 1 {name=l105 lab=rr2}
+C {devices/lab_pin.sym} 340 700 0 0 {name=l106 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 700 0 0 {name=RR3 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 670 0 1 {name=l107 lab=rr2}
+C {devices/lab_pin.sym} 520 730 0 1 {name=l108 lab=rr3}
+C {devices/lab_pin.sym} 500 700 0 0 {name=l109 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 680 700 0 0 {name=RR4 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 680 670 0 1 {name=l110 lab=rr3}
+C {devices/lab_pin.sym} 680 730 0 1 {name=l111 lab=rr4}
+C {devices/lab_pin.sym} 660 700 0 0 {name=l112 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 840 700 0 0 {name=RR5 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 670 0 1 {name=l113 lab=rr4}
+C {devices/lab_pin.sym} 840 730 0 1 {name=l114 lab=rr5}
+C {devices/lab_pin.sym} 820 700 0 0 {name=l115 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 700 0 0 {name=RR6 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 670 0 1 {name=l116 lab=rr5}
+C {devices/lab_pin.sym} 1000 730 0 1 {name=l117 lab=rr6}
+C {devices/lab_pin.sym} 980 700 0 0 {name=l118 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1160 700 0 0 {name=RR7 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1160 670 0 1 {name=l119 lab=rr6}
+C {devices/lab_pin.sym} 1160 730 0 1 {name=l120 lab=rr7}
+C {devices/lab_pin.sym} 1140 700 0 0 {name=l121 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1320 700 0 0 {name=RR8 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 670 0 1 {name=l122 lab=rr7}
+C {devices/lab_pin.sym} 1320 730 0 1 {name=l123 lab=rr8}
+C {devices/lab_pin.sym} 1300 700 0 0 {name=l124 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 700 0 0 {name=RR9 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 670 0 1 {name=l125 lab=rr8}
+C {devices/lab_pin.sym} 1480 730 0 1 {name=l126 lab=rr9}
+C {devices/lab_pin.sym} 1460 700 0 0 {name=l127 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1640 700 0 0 {name=RR10 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1640 670 0 1 {name=l128 lab=rr9}
+C {devices/lab_pin.sym} 1640 730 0 1 {name=l129 lab=rr10}
+C {devices/lab_pin.sym} 1620 700 0 0 {name=l130 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 700 0 0 {name=RR11 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 670 0 1 {name=l131 lab=rr10}
+C {devices/lab_pin.sym} 1800 730 0 1 {name=l132 lab=rr11}
+C {devices/lab_pin.sym} 1780 700 0 0 {name=l133 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 700 0 0 {name=RR12 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1960 670 0 1 {name=l134 lab=rr11}
+C {devices/lab_pin.sym} 1960 730 0 1 {name=l135 lab=rd}
+C {devices/lab_pin.sym} 1940 700 0 0 {name=l136 lab=vss}
+T {release delay: 12 units of res_xhigh_po, about 8.8 MOhm} 160 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 950 0 0 {name=MCR1 W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 920 0 1 {name=l137 lab=vdd}
+C {devices/lab_pin.sym} 180 950 0 0 {name=l138 lab=rd}
+C {devices/lab_pin.sym} 220 980 0 1 {name=l139 lab=vdd}
+C {devices/lab_pin.sym} 220 950 0 1 {name=l140 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 520 950 0 0 {name=MCR2 W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 920 0 1 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 500 950 0 0 {name=l142 lab=rd}
+C {devices/lab_pin.sym} 540 980 0 1 {name=l143 lab=vdd}
+C {devices/lab_pin.sym} 540 950 0 1 {name=l144 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 840 950 0 0 {name=MCR3 W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 920 0 1 {name=l145 lab=vdd}
+C {devices/lab_pin.sym} 820 950 0 0 {name=l146 lab=rd}
+C {devices/lab_pin.sym} 860 980 0 1 {name=l147 lab=vdd}
+C {devices/lab_pin.sym} 860 950 0 1 {name=l148 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 950 0 0 {name=MCR4 W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 920 0 1 {name=l149 lab=vdd}
+C {devices/lab_pin.sym} 1140 950 0 0 {name=l150 lab=rd}
+C {devices/lab_pin.sym} 1180 980 0 1 {name=l151 lab=vdd}
+C {devices/lab_pin.sym} 1180 950 0 1 {name=l152 lab=vdd}
+T {pMOS caps, about 3.4 pF: rd crosses VDD/2 about 20 us after restart falls,} 160 1000 0 0 0.2 0.2 {}
+T {longer than the multiplier's wake-up at ff_hot (about 10 us above 130 nA)} 160 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 950 0 0 {name=MDR W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 920 0 1 {name=l153 lab=rd}
+C {devices/lab_pin.sym} 1580 950 0 0 {name=l154 lab=restart}
+C {devices/lab_pin.sym} 1620 980 0 1 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 1620 950 0 1 {name=l156 lab=vss}
+T {empties rd at once when restart rises} 1660 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MNR1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1170 0 1 {name=l157 lab=rel_b}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l158 lab=rd}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 220 1200 0 1 {name=l160 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1200 0 0 {name=MPR1 W=0.84 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1170 0 1 {name=l161 lab=vdd}
+C {devices/lab_pin.sym} 500 1200 0 0 {name=l162 lab=rd}
+C {devices/lab_pin.sym} 540 1230 0 1 {name=l163 lab=rel_b}
+C {devices/lab_pin.sym} 540 1200 0 1 {name=l164 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1200 0 0 {name=MNR2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 1170 0 1 {name=l165 lab=rel}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l166 lab=rel_b}
+C {devices/lab_pin.sym} 860 1230 0 1 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 860 1200 0 1 {name=l168 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 1200 0 0 {name=MPR2 W=0.84 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1170 0 1 {name=l169 lab=vdd}
+C {devices/lab_pin.sym} 1140 1200 0 0 {name=l170 lab=rel_b}
+C {devices/lab_pin.sym} 1180 1230 0 1 {name=l171 lab=rel}
+C {devices/lab_pin.sym} 1180 1200 0 1 {name=l172 lab=vdd}
+T {inverters with L=1: low leakage, and little crowbar current on the slow rd edge} 160 1250 0 0 0.2 0.2 {}
