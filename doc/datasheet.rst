@@ -184,8 +184,9 @@ behind about 2 MOhm of source resistance, copy it into the multiplier as Ix. Cas
 drains of each log pair at one level. The reference stage is the same cell at 45 nA against
 22.5 nA and gives Iref. The multiplier-divider's pfet_01v8_lvt units (4, 8, 5 and 10 of one size
 for M9, M10, M11 and M12, so both pairs run at equal density) form Iout = Ib4 Ix / Iref, and a
-cascoded nMOS mirror sinks Iout at the IOUT pin through a gate that stays open until restart
-ends.
+cascoded nMOS mirror sinks Iout at the IOUT pin through a gate that opens about 20 us after
+restart ends. Restart holds the multiplier as in power-down (s1 open, M9 to M12 gates low), so
+after a supply ramp its gates start below their levels and rise to them within microseconds.
 
 The wake-up sequence after EN rises is:
 
@@ -217,8 +218,9 @@ starts when IB2 and IB4 ramp with the supply (startup_bias).
 On a supply ramp with EN tied to VDD the supply detector keeps the sequencer in reset and
 restart asserted until VDD has passed its threshold.
 
-At EN rising IOUT is held at 0 until restart ends. The wakeup bench reads under 0.0001 pC
-above 130 nA at every corner, from a spike of under 100 ns when the output gate closes.
+At EN rising IOUT is held at 0 until about 20 us after restart ends (an RC delay in la_out),
+while the multiplier, held off through restart, comes up. The wakeup bench reads 0 pC above
+130 nA at tt, ss_cold and ff_hot.
 
 Crossings
 ---------

@@ -71,7 +71,7 @@ Start-up at 3 nA from a discharged pin
    (the gate clamp) now follow restart, so the gates start below their levels after any ramp,
    and the diodes pull them up in a few microseconds. The multiplier then wakes at the end of
    restart, which put 2.7 pC above 130 nA into IOUT at ff_hot (wakeup); la_out's output switch
-   now opens about 20 us after restart falls (an RC of 12 res_xhigh_po units and four pMOS
+   now opens about 20 us after restart falls (an RC of 18 res_high_po units and four pMOS
    capacitors), and wakeup_output_charge reads 0 pC. startup_3n at ss_cold: 130 us
    (signoff sim, schematic with la_core extracted).
 
@@ -185,3 +185,16 @@ DC reference sharing the bias pins
    first connected to the same IB2 and IB4 sources as the device under test, so each took
    part of the bias current and the reference read 19.8 nA instead of 23.1 nA at 3 nA (wakeup at tt).
    The reference copy now has its own bias sources.
+
+Flip-flops flipping at the default tolerance
+   At ff_rhigh the gate-level sequencer's restart flip-flop switched to 1 at one clock edge
+   with its D input at 0 (wakeup, one restart pulse when READY rose, settling 364 us), and
+   after an unrelated change in la_out READY rose 230 us early at tt (wakeup). A copy of the
+   ff_rhigh deck at a relative tolerance of 1e-4 kept the flip-flop at 0 in the same time;
+   the whole-IP fixture now sets it, and both runs read 155.6 us and 245 us.
+
+Release delay on res_xhigh_po
+   The first RC delay for la_out's output switch used res_xhigh_po units; in the startup runs
+   at ff_hot_lv and ff_rhigh its node ended at 14.9 V and restart_b at -1.1 V, and restart
+   never fell. The delay now uses res_high_po units of L=500 (about 9 MOhm in all), the kind
+   that la_pwr's reset delay uses, and those runs settle in 91 us and 107 us.

@@ -77,55 +77,7 @@ C {devices/lab_pin.sym} 1850 130 0 1 {name=l44 lab=vss}
 C {devices/capa.sym} 2000 100 0 0 {name=CW_iout value=3f}
 C {devices/lab_pin.sym} 2000 70 0 1 {name=l45 lab=iout}
 C {devices/lab_pin.sym} 2000 130 0 1 {name=l46 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 700 0 0 {name=RR1 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 670 0 1 {name=l101 lab=restart_b}
-C {devices/lab_pin.sym} 200 730 0 1 {name=l102 lab=rr1}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 360 700 0 0 {name=RR2 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 360 670 0 1 {name=l104 lab=rr1}
-C {devices/lab_pin.sym} 360 730 0 1 {name=l105 lab=rr2}
-C {devices/lab_pin.sym} 340 700 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 700 0 0 {name=RR3 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 520 670 0 1 {name=l107 lab=rr2}
-C {devices/lab_pin.sym} 520 730 0 1 {name=l108 lab=rr3}
-C {devices/lab_pin.sym} 500 700 0 0 {name=l109 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 680 700 0 0 {name=RR4 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 680 670 0 1 {name=l110 lab=rr3}
-C {devices/lab_pin.sym} 680 730 0 1 {name=l111 lab=rr4}
-C {devices/lab_pin.sym} 660 700 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 840 700 0 0 {name=RR5 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 670 0 1 {name=l113 lab=rr4}
-C {devices/lab_pin.sym} 840 730 0 1 {name=l114 lab=rr5}
-C {devices/lab_pin.sym} 820 700 0 0 {name=l115 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 700 0 0 {name=RR6 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 670 0 1 {name=l116 lab=rr5}
-C {devices/lab_pin.sym} 1000 730 0 1 {name=l117 lab=rr6}
-C {devices/lab_pin.sym} 980 700 0 0 {name=l118 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1160 700 0 0 {name=RR7 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1160 670 0 1 {name=l119 lab=rr6}
-C {devices/lab_pin.sym} 1160 730 0 1 {name=l120 lab=rr7}
-C {devices/lab_pin.sym} 1140 700 0 0 {name=l121 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1320 700 0 0 {name=RR8 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1320 670 0 1 {name=l122 lab=rr7}
-C {devices/lab_pin.sym} 1320 730 0 1 {name=l123 lab=rr8}
-C {devices/lab_pin.sym} 1300 700 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 700 0 0 {name=RR9 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1480 670 0 1 {name=l125 lab=rr8}
-C {devices/lab_pin.sym} 1480 730 0 1 {name=l126 lab=rr9}
-C {devices/lab_pin.sym} 1460 700 0 0 {name=l127 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1640 700 0 0 {name=RR10 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1640 670 0 1 {name=l128 lab=rr9}
-C {devices/lab_pin.sym} 1640 730 0 1 {name=l129 lab=rr10}
-C {devices/lab_pin.sym} 1620 700 0 0 {name=l130 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 700 0 0 {name=RR11 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 670 0 1 {name=l131 lab=rr10}
-C {devices/lab_pin.sym} 1800 730 0 1 {name=l132 lab=rr11}
-C {devices/lab_pin.sym} 1780 700 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 700 0 0 {name=RR12 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1960 670 0 1 {name=l134 lab=rr11}
-C {devices/lab_pin.sym} 1960 730 0 1 {name=l135 lab=rd}
-C {devices/lab_pin.sym} 1940 700 0 0 {name=l136 lab=vss}
-T {release delay: 12 units of res_xhigh_po, about 8.8 MOhm} 160 760 0 0 0.2 0.2 {}
+T {release delay: 18 units of res_high_po, about 9 MOhm (the kind that la_pwr's reset delay uses)} 160 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 950 0 0 {name=MCR1 W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 920 0 1 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 180 950 0 0 {name=l138 lab=rd}
@@ -175,3 +127,75 @@ C {devices/lab_pin.sym} 1140 1200 0 0 {name=l170 lab=rel_b}
 C {devices/lab_pin.sym} 1180 1230 0 1 {name=l171 lab=rel}
 C {devices/lab_pin.sym} 1180 1200 0 1 {name=l172 lab=vdd}
 T {inverters with L=1: low leakage, and little crowbar current on the slow rd edge} 160 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 600 0 0 {name=RR1 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 570 0 1 {name=l501 lab=restart_b}
+C {devices/lab_pin.sym} 200 630 0 1 {name=l502 lab=rr1}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l503 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 600 0 0 {name=RR2 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 360 570 0 1 {name=l504 lab=rr1}
+C {devices/lab_pin.sym} 360 630 0 1 {name=l505 lab=rr2}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l506 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 600 0 0 {name=RR3 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 570 0 1 {name=l507 lab=rr2}
+C {devices/lab_pin.sym} 520 630 0 1 {name=l508 lab=rr3}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l509 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 680 600 0 0 {name=RR4 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 680 570 0 1 {name=l510 lab=rr3}
+C {devices/lab_pin.sym} 680 630 0 1 {name=l511 lab=rr4}
+C {devices/lab_pin.sym} 660 600 0 0 {name=l512 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 600 0 0 {name=RR5 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 570 0 1 {name=l513 lab=rr4}
+C {devices/lab_pin.sym} 840 630 0 1 {name=l514 lab=rr5}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l515 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 600 0 0 {name=RR6 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 570 0 1 {name=l516 lab=rr5}
+C {devices/lab_pin.sym} 1000 630 0 1 {name=l517 lab=rr6}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l518 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1160 600 0 0 {name=RR7 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1160 570 0 1 {name=l519 lab=rr6}
+C {devices/lab_pin.sym} 1160 630 0 1 {name=l520 lab=rr7}
+C {devices/lab_pin.sym} 1140 600 0 0 {name=l521 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 600 0 0 {name=RR8 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 570 0 1 {name=l522 lab=rr7}
+C {devices/lab_pin.sym} 1320 630 0 1 {name=l523 lab=rr8}
+C {devices/lab_pin.sym} 1300 600 0 0 {name=l524 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1480 600 0 0 {name=RR9 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 570 0 1 {name=l525 lab=rr8}
+C {devices/lab_pin.sym} 1480 630 0 1 {name=l526 lab=rr9}
+C {devices/lab_pin.sym} 1460 600 0 0 {name=l527 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 700 0 0 {name=RR10 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 670 0 1 {name=l528 lab=rr9}
+C {devices/lab_pin.sym} 200 730 0 1 {name=l529 lab=rr10}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l530 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 700 0 0 {name=RR11 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 360 670 0 1 {name=l531 lab=rr10}
+C {devices/lab_pin.sym} 360 730 0 1 {name=l532 lab=rr11}
+C {devices/lab_pin.sym} 340 700 0 0 {name=l533 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 700 0 0 {name=RR12 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 670 0 1 {name=l534 lab=rr11}
+C {devices/lab_pin.sym} 520 730 0 1 {name=l535 lab=rr12}
+C {devices/lab_pin.sym} 500 700 0 0 {name=l536 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 680 700 0 0 {name=RR13 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 680 670 0 1 {name=l537 lab=rr12}
+C {devices/lab_pin.sym} 680 730 0 1 {name=l538 lab=rr13}
+C {devices/lab_pin.sym} 660 700 0 0 {name=l539 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 700 0 0 {name=RR14 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 670 0 1 {name=l540 lab=rr13}
+C {devices/lab_pin.sym} 840 730 0 1 {name=l541 lab=rr14}
+C {devices/lab_pin.sym} 820 700 0 0 {name=l542 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 700 0 0 {name=RR15 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 670 0 1 {name=l543 lab=rr14}
+C {devices/lab_pin.sym} 1000 730 0 1 {name=l544 lab=rr15}
+C {devices/lab_pin.sym} 980 700 0 0 {name=l545 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1160 700 0 0 {name=RR16 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1160 670 0 1 {name=l546 lab=rr15}
+C {devices/lab_pin.sym} 1160 730 0 1 {name=l547 lab=rr16}
+C {devices/lab_pin.sym} 1140 700 0 0 {name=l548 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 700 0 0 {name=RR17 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 670 0 1 {name=l549 lab=rr16}
+C {devices/lab_pin.sym} 1320 730 0 1 {name=l550 lab=rr17}
+C {devices/lab_pin.sym} 1300 700 0 0 {name=l551 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1480 700 0 0 {name=RR18 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 670 0 1 {name=l552 lab=rr17}
+C {devices/lab_pin.sym} 1480 730 0 1 {name=l553 lab=rd}
+C {devices/lab_pin.sym} 1460 700 0 0 {name=l554 lab=vss}

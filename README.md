@@ -65,7 +65,7 @@ once at the crossing corners, outside CI (doc/crossings.rst).
 |---|---|---|---|
 | VDD, VSS | supply | 1.6 V to 2.0 V | one supply for the analog blocks and the sequencer |
 | IIN | current into the pin | 3 nA to 300 nA | electrode current; the pin sits at 0.59 V to 1.14 V over the sign-off corners (transfer) |
-| IOUT | current into the pin | 0 to 130 nA, pin at 0.5 V to VDD - 0.2 V | log-coded output, 0 while powered down and until restart ends |
+| IOUT | current into the pin | 0 to 130 nA, pin at 0.5 V to VDD - 0.2 V | log-coded output, 0 while powered down and until about 20 us after restart ends |
 | IB2 | current into the pin | 1 nA | intercept bias |
 | IB4 | current into the pin | 15 nA | gain bias and the source of every internal bias |
 | EN | CMOS input | | 1 runs the IP, 0 powers it down |
