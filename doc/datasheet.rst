@@ -8,7 +8,7 @@ held near its operating level and IOUT is 0. When EN rises, a restart pulse sets
 nodes, the output settles, and READY rises once after the number of clock cycles that WAKE
 sets (at least 21).
 
-The figures come from the sign-off benches in the clean-clone CI run of 2026-12-23, with
+The figures come from the sign-off benches in the clean-clone CI run of commit 3666c7a on 2026-12-23, with
 la_core simulated from its extracted layout and every other leaf from its schematic (xschem
 netlists with estimated wire loads and junction areas, in ngspice with the sky130A models).
 None comes from a model, which is not written yet.
@@ -32,79 +32,79 @@ printed by the same bench. Rows marked open stand on signoff/pending with their 
      - at most 1.5 dB
      - 0.424 dB
      - 0.450 dB
-     - 0.460 dB
+     - 0.459 dB
      - transfer
    * - Slope per decade (analog blocks, DC)
      - printed
-     - 50.08 nA
-     - 49.17 nA
-     - 51.15 nA
+     - 50.13 nA
+     - 49.22 nA
+     - 51.19 nA
      - transfer
    * - Intercept (nominal)
      - within ±4 dB at 3σ (tt)
-     - 0.60 dB
+     - 0.59 dB
      - 0.51 dB
-     - 0.77 dB
+     - 0.76 dB
      - transfer
    * - Intercept, mean ± 3σ of 30 samples
      - within ±4 dB
-     - -0.67 dB to 1.93 dB
-     -  
-     -  
+     - -0.66 dB to 2.02 dB
+     -
+     -
      - transfer
    * - Error against the ideal law, mean + 3σ of 30 samples
      - at most 10 %
-     - 8.42 %
-     -  
-     -  
+     - 8.59 %
+     -
+     -
      - transfer
    * - Slope, mean ± 3σ of 30 samples
      - 47.3 nA to 52.3 nA
-     - 45.8 nA to 54.9 nA (open)
-     -  
-     -  
+     - 45.7 nA to 54.9 nA (open)
+     -
+     -
      - transfer
    * - Slope change, 0 C and 70 C against 27 C
      - at most 3 %
-     - 0.92 %
-     - 0.99 %
-     - 0.99 %
+     - 0.90 %
+     - 0.98 %
+     - 0.97 %
      - tempco
    * - Supply power at 30 nA (tt row)
      - at most 4 uW
-     - 1.15 uW
-     - 0.88 uW
-     - 1.65 uW
+     - 1.14 uW
+     - 0.87 uW
+     - 1.64 uW
      - power
    * - Supply current with EN low (ff_hot row)
      - at most 20 nA
-     - 4.42 nA
-     - 4.05 nA
-     - 1.99 nA (after the CI run, signoff sim pd at ff_hot)
+     - 1.80 nA
+     - 1.63 nA
+     - 2.06 nA
      - pd
    * - Wake-up at 3 nA to within 2.47 nA (ss_cold row)
      - at most 200 us
-     - 134 us
-     - 135 us
-     - 157 us
+     - 133.5 us
+     - 135.8 us
+     - 156.3 us
      - wakeup
    * - Charge of IOUT above 130 nA after EN
      - at most 0.1 pC
-     - 0.00004 pC
-     - 0.00003 pC
-     - 0.00008 pC
+     - 0 pC
+     - 0 pC
+     - 0 pC
      - wakeup
    * - Whole-IP slope per decade (tt row)
      - 47.3 nA to 52.3 nA
-     - 50.14 nA
-     - 49.26 nA
-     - 51.17 nA
+     - 50.18 nA
+     - 49.30 nA
+     - 51.21 nA
      - function
    * - Whole-IP error at 3, 30, 300 nA
      - at most 10 % of 123.4 nA
-     - 1.37 %
-     - 2.27 %
-     - 2.11 %
+     - 1.31 %
+     - 2.21 %
+     - 2.20 %
      - function
    * - Worst phase margin of every loop
      - at least 45 deg
@@ -114,21 +114,21 @@ printed by the same bench. Rows marked open stand on signoff/pending with their 
      - stability
    * - Supply ramp in 10 us, 30 nA
      - at most 200 us
-     - 133 us
-     - 149 us
-     - 109 us
+     - 98.2 us
+     - 94.5 us
+     - 104.8 us
      - startup
    * - Supply, IB2 and IB4 ramp in 10 us, 30 nA
      - at most 200 us
-     - 130 us
-     - 157 us
-     - 109 us
+     - 99.2 us
+     - 114.9 us
+     - 104.9 us
      - startup_bias
    * - Supply ramp in 10 us, 3 nA, pin from 0 V
      - at most 200 us
-     - 111 us
-     - 233 us (open)
-     - no figure yet (run over 30 min)
+     - 140.6 us
+     - 134 us
+     - 160.7 us
      - startup_3n
    * - READY after EN, WAKE = 24
      - 242 us to 270 us
@@ -201,8 +201,10 @@ The wake-up sequence after EN rises is:
      - la_pwr releases the sequencer's reset (after the supply detector reports VDD above 1.24 V to 1.46 V)
    * - 25 us to 45 us
      - restart ends on the fourth clock edge after the reset release
-   * - below 100 us
-     - output within 2.47 nA of its final value at 3 nA
+   * - about 20 us after restart ends
+     - la_out's output gate opens (IOUT is 0 until then)
+   * - 134 us to 157 us
+     - output within 2.47 nA of its final value at 3 nA (wakeup at tt, ss_cold and ff_hot)
    * - 242 us to 270 us
      - READY rises on the clock edge after WAKE edges (WAKE = 24)
 

@@ -75,8 +75,8 @@ once at the crossing corners, outside CI (doc/crossings.rst).
 
 ## Results
 
-Every figure below is from `signoff run` in the clean-clone CI run (`.ci/run`, empty HOME) of
-2026-12-23, on the schematics of la_stage, la_muldiv, la_out, la_bias and la_pwr with la_core
+Every figure below is from `signoff run` in the clean-clone CI run (`.ci/run`, empty HOME, 3858 s
+on 8 cores) of commit 3666c7a on 2026-12-23, on the schematics of la_stage, la_muldiv, la_out, la_bias and la_pwr with la_core
 simulated from its extracted layout (Magic, parasitics "c"). The row applies at the corner in
 parentheses, and the other corners are printed by the same bench. Nothing here comes from a
 model, which is not written yet. The crossing corners are in doc/crossings.rst and the drawn
@@ -84,47 +84,40 @@ core in doc/layout.rst.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Log conformance, 3 nA to 300 nA | at most 1.5 dB | 0.424 dB | 0.450 dB | 0.460 dB | transfer |
-| Slope per decade (analog blocks, DC) | printed | 50.08 nA | 49.17 nA | 51.15 nA | transfer |
-| Intercept (nominal) | within ±4 dB at 3σ (tt) | 0.60 dB | 0.51 dB | 0.77 dB | transfer |
-| Intercept, mean ± 3σ of 30 samples | within ±4 dB | -0.67 dB to 1.93 dB | | | transfer |
-| Error against the ideal law, mean + 3σ of 30 samples | at most 10 % | 8.42 % | | | transfer |
-| Slope, mean ± 3σ of 30 samples | 47.3 nA to 52.3 nA | 45.8 nA to 54.9 nA (open) | | | transfer |
-| Slope change, 0 C and 70 C against 27 C | at most 3 % | 0.92 % | 0.99 % | 0.99 % | tempco |
-| Supply power at 30 nA (tt row) | at most 4 uW | 1.15 uW | 0.88 uW | 1.65 uW | power |
-| Supply current with EN low (ff_hot row) | at most 20 nA | 4.42 nA | 4.05 nA | 1.99 nA | pd |
-| Wake-up at 3 nA to within 2.47 nA (ss_cold row) | at most 200 us | 134 us | 135 us | 157 us | wakeup |
-| Charge of IOUT above 130 nA after EN | at most 0.1 pC | 0.00004 pC | 0.00003 pC | 0.00008 pC | wakeup |
-| Whole-IP slope per decade (tt row) | 47.3 nA to 52.3 nA | 50.14 nA | 49.26 nA | 51.17 nA | function |
-| Whole-IP error at 3, 30, 300 nA | at most 10 % of 123.4 nA | 1.37 % | 2.27 % | 2.11 % | function |
+| Log conformance, 3 nA to 300 nA | at most 1.5 dB | 0.424 dB | 0.450 dB | 0.459 dB | transfer |
+| Slope per decade (analog blocks, DC) | printed | 50.13 nA | 49.22 nA | 51.19 nA | transfer |
+| Intercept (nominal) | within ±4 dB at 3σ (tt) | 0.59 dB | 0.51 dB | 0.76 dB | transfer |
+| Intercept, mean ± 3σ of 30 samples | within ±4 dB | -0.66 dB to 2.02 dB | | | transfer |
+| Error against the ideal law, mean + 3σ of 30 samples | at most 10 % | 8.59 % | | | transfer |
+| Slope, mean ± 3σ of 30 samples | 47.3 nA to 52.3 nA | 45.7 nA to 54.9 nA (open) | | | transfer |
+| Slope change, 0 C and 70 C against 27 C | at most 3 % | 0.90 % | 0.98 % | 0.97 % | tempco |
+| Supply power at 30 nA (tt row) | at most 4 uW | 1.14 uW | 0.87 uW | 1.64 uW | power |
+| Supply current with EN low (ff_hot row) | at most 20 nA | 1.80 nA | 1.63 nA | 2.06 nA | pd |
+| Wake-up at 3 nA to within 2.47 nA (ss_cold row) | at most 200 us | 133.5 us | 135.8 us | 156.3 us | wakeup |
+| Charge of IOUT above 130 nA after EN | at most 0.1 pC | 0 pC | 0 pC | 0 pC | wakeup |
+| Whole-IP slope per decade (tt row) | 47.3 nA to 52.3 nA | 50.18 nA | 49.30 nA | 51.21 nA | function |
+| Whole-IP error at 3, 30, 300 nA | at most 10 % of 123.4 nA | 1.31 % | 2.21 % | 2.20 % | function |
 | Worst phase margin of every loop | at least 45 deg | 65.7 deg | 67.3 deg | 66.4 deg | stability |
-| Supply ramp in 10 us, 30 nA | at most 200 us | 133 us | 149 us | 109 us | startup |
-| Supply, IB2 and IB4 ramp in 10 us, 30 nA | at most 200 us | 130 us | 157 us | 109 us | startup_bias |
-| Supply ramp in 10 us, 3 nA, pin from 0 V | at most 200 us | 111 us | 233 us (open) | no figure yet (run over 30 min) | startup_3n |
+| Supply ramp in 10 us, 30 nA | at most 200 us | 98.2 us | 94.5 us | 104.8 us | startup |
+| Supply, IB2 and IB4 ramp in 10 us, 30 nA | at most 200 us | 99.2 us | 114.9 us | 104.9 us | startup_bias |
+| Supply ramp in 10 us, 3 nA, pin from 0 V | at most 200 us | 140.6 us | 134 us | 160.7 us | startup_3n |
 | READY after EN, WAKE = 24 | 242 us to 270 us | 245 us | 255 us | 245 us | wakeup |
 | Multiplier ratio, worst over Iref and Ix | at most 2 % | 3.12 % (open) | 2.83 % (open) | 3.61 % (open) | muldiv_dc |
 | Reference pair drain difference | at most 27 mV | 1.66 mV | 0.19 mV | 3.39 mV | stage_dc |
 | IIN pin at 3 nA and 300 nA | printed | 0.74 V to 1.05 V | 0.85 V to 1.14 V | 0.59 V to 0.93 V | transfer |
 
-The pd figure at ff_hot (1.99 nA) and the wakeup figure at ss_cold (132 us in a
-`signoff sim` run; 135 us in the CI run) are from the last la_bias change, which removed the
-pg4 warm device after that CI run. The tt and ss_cold pd figures are from before it.
-
-IOUT is held at 0 while EN is low and until restart falls after EN rises. The wakeup bench
-still prints a peak of 320 nA to 470 nA, which is a spike of under 100 ns when the output gate
-closes and carries under 0.0001 pC. After a supply ramp, with no restart hold on the path that
-starts the reference stage, IOUT carries up to 28 pC above full scale at tt before READY
-(startup bench).
+IOUT is held at 0 while EN is low and until about 20 us after restart falls; restart holds the
+multiplier off, and the delay in la_out covers its wake-up. The wakeup bench reads 0 pC above
+130 nA at every sign-off corner. After a supply ramp at 30 nA the output overshoots while the
+stages settle: startup prints a peak of 107 nA at tt and 162.7 nA at ff_hot, 0.21 pC above
+130 nA (0.36 pC in startup_bias at ff_hot), before READY.
 
 ### Not met or not built yet
 
 signoff/pending lists what is open, and `signoff run` prints it: the slope spread over
 mismatch and the multiplier ratio over its grid (each with three recorded attempts in
-doc/failures.rst), the start-up at 3 nA from a discharged pin at ss_cold (which the first cut
-met and the repaired stages miss), the ff_hot figures of startup_3n and startup_slow, whose runs took
-over 30 minutes in that CI run on a loaded machine (the start-up benches now have 90 minutes
-each), two crossing misses of the whole-IP benches, the
-real-number model and its rows, and the sequencer's command benches and flow.
+doc/failures.rst), the real-number model and its rows, and the sequencer's command benches and
+flow. Every whole-IP bench at the crossings is within its limit (doc/crossings.rst).
 
 ## Files
 
