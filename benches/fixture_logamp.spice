@@ -5,8 +5,9 @@
 .include ../build/seq/wake_seq.spice
 
 * The sequencer's flip-flops are kit cells at transistor level. With ngspice's default
-* relative tolerance of 1e-3 a latch has flipped with its input steady (READY 230 us early at
-* tt, a one-cycle restart pulse at ff_rhigh); 1e-4 holds them and ran no slower in those decks.
+* relative tolerance of 1e-3 a latch has flipped with its input steady (READY 240 us early at
+* tt, a one-cycle restart pulse at ff_rhigh); 1e-4 holds them, and the one deck timed both
+* ways (wakeup at ff_rhigh, 300 us) ran no slower.
 .option reltol=1e-4
 
 * device under test, WAKE strapped to 24

@@ -189,9 +189,10 @@ DC reference sharing the bias pins
 Flip-flops flipping at the default tolerance
    At ff_rhigh the gate-level sequencer's restart flip-flop switched to 1 at one clock edge
    with its D input at 0 (wakeup, one restart pulse when READY rose, settling 364 us), and
-   after an unrelated change in la_out READY rose 230 us early at tt (wakeup). A copy of the
+   after an unrelated change in la_out READY rose 240 us early at tt (wakeup, 4.8 us after EN). A copy of the
    ff_rhigh deck at a relative tolerance of 1e-4 kept the flip-flop at 0 in the same time;
-   the whole-IP fixture now sets it, and both runs read 155.6 us and 245 us.
+   the whole-IP fixture now sets it, and signoff sim runs of wakeup at ff_rhigh (crossings) and
+   at tt then read a settling of 155.6 us and READY at 245 us.
 
 Release delay on res_xhigh_po
    The first RC delay for la_out's output switch used res_xhigh_po units; in the startup runs

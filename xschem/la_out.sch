@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1180 920 0 1 {name=l149 lab=vdd}
 C {devices/lab_pin.sym} 1140 950 0 0 {name=l150 lab=rd}
 C {devices/lab_pin.sym} 1180 980 0 1 {name=l151 lab=vdd}
 C {devices/lab_pin.sym} 1180 950 0 1 {name=l152 lab=vdd}
-T {pMOS caps, about 3.4 pF: rd crosses VDD/2 about 20 us after restart falls,} 160 1000 0 0 0.2 0.2 {}
+T {pMOS caps, about 3.4 pF (estimate): rd crosses VDD/2 about 20 us after restart falls (estimate, RC ln 2),} 160 1000 0 0 0.2 0.2 {}
 T {longer than the multiplier's wake-up at ff_hot (about 10 us above 130 nA)} 160 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 950 0 0 {name=MDR W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 920 0 1 {name=l153 lab=rd}
