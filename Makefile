@@ -57,13 +57,11 @@ transfer: setup build
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# self-checking RTL bench of the sequencer in Icarus
-seq_sim: rtl/wake_seq.sv tests/seq/wake_seq_tb.sv
-	@mkdir -p build/seq
-	iverilog -g2012 -o build/seq/wake_seq_tb.vvp rtl/wake_seq.sv tests/seq/wake_seq_tb.sv
-	vvp -n build/seq/wake_seq_tb.vvp | tee build/seq/wake_seq_tb.log
-	@grep -q '^failures = 0$$' build/seq/wake_seq_tb.log
-	@grep -q '^unknown_outputs = 0$$' build/seq/wake_seq_tb.log
+# self-checking bench of the sequencer around the model, in Icarus
+seq_sim: model/logamp.sv rtl/wake_seq.sv tests/seq/logamp_tb.sv
+	tclsh scripts/seq_sim.tcl | tee build/seq_sim.log
+	@grep -q '^failures = 0$$' build/seq_sim.log
+	@grep -q '^unknown_outputs = 0$$' build/seq_sim.log
 
 # measurement tests, closing on one 'N passed, N failed' line
 test: seq_sim

@@ -19,14 +19,14 @@ foreach suite [lsort [glob -directory $here *.test]] {
     incr failed $fail
     incr failed $skip
 }
-# add the sequencer's RTL bench, run just before by make
-set log [file join $here .. build seq wake_seq_tb.log]
+# add the sequencer's bench, run just before by make
+set log [file join $here .. build seq logamp_tb.log]
 if {[file exists $log]} {
     set handle [open $log]
     set text [read $handle]
     close $handle
     if {[regexp -line {^(\d+) passed, (\d+) failed$} $text -> pass fail]} {
-        puts "wake_seq_tb: $pass passed, $fail failed"
+        puts "logamp_tb: $pass passed, $fail failed"
         incr passed $pass
         incr failed $fail
     } else {
