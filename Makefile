@@ -12,7 +12,7 @@ SEQ := build/seq/wake_seq.spice
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build netlists seq transfer sim seq_sim test check signoff clean plots blocks layout layout_plot crossings
+.PHONY: all setup build netlists seq transfer sim seq_sim seq_flow test check signoff clean plots blocks layout layout_plot crossings
 
 all: build
 
@@ -64,6 +64,10 @@ seq_sim: rtl/wake_seq.sv tests/seq/wake_seq_tb.sv
 	vvp -n build/seq/wake_seq_tb.vvp | tee build/seq/wake_seq_tb.log
 	@grep -q '^failures = 0$$' build/seq/wake_seq_tb.log
 	@grep -q '^unknown_outputs = 0$$' build/seq/wake_seq_tb.log
+
+# the sequencer through the stock OpenROAD flow at the slow and fast corners, into build/seq_flow
+seq_flow: rtl/wake_seq.sv flow/config.mk flow/constraint.sdc
+	tclsh scripts/seq_flow.tcl
 
 # measurement tests, closing on one 'N passed, N failed' line
 test: seq_sim

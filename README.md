@@ -55,7 +55,9 @@ make check
 ```
 
 While designing, `make sim BENCH=wakeup CORNER=ss_cold` runs one bench at one corner, and
-`make seq_sim` runs the sequencer's self-checking RTL bench. `make layout` draws la_core in
+`make seq_sim` runs the sequencer's self-checking RTL bench. `make seq_flow` takes the
+sequencer through the stock OpenROAD flow on sky130hd at the slow and fast corners
+(scripts/seq_flow.tcl, about 1.5 minutes, into build/seq_flow). `make layout` draws la_core in
 Magic, `make layout_plot` draws its picture, and `make crossings` runs the whole-IP benches
 once at the crossing corners, outside CI (doc/crossings.rst).
 
@@ -127,6 +129,7 @@ flow. Every whole-IP bench at the crossings is within its limit (doc/crossings.r
 | layout | la_core.tcl (Magic) and the script that draws its picture |
 | spice | la_analog.spice and logamp.spice, the levels above the leaves |
 | rtl | wake_seq.sv |
+| flow | config.mk and constraint.sdc of wake_seq for the stock OpenROAD flow (sky130hd) |
 | benches | the sign-off benches, their fixtures, and block benches in benches/blocks |
 | scripts | Tcl measurements, the stability and leakage benches, synthesis and the gate-level SPICE writer |
 | signoff | logamp.toml, crossings.toml, core.toml, the copied limits, and the pending list |
