@@ -12,7 +12,7 @@ SEQ := build/seq/wake_seq.spice
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build netlists seq transfer sim seq_sim test check signoff clean plots blocks layout layout_plot crossings
+.PHONY: all setup build netlists seq transfer sim seq_sim seq_flow test check signoff clean plots blocks layout layout_plot crossings
 
 all: build
 
@@ -62,6 +62,10 @@ seq_sim: model/logamp.sv rtl/wake_seq.sv tests/seq/logamp_tb.sv
 	tclsh scripts/seq_sim.tcl | tee build/seq_sim.log
 	@grep -q '^failures = 0$$' build/seq_sim.log
 	@grep -q '^unknown_outputs = 0$$' build/seq_sim.log
+
+# the sequencer through the stock OpenROAD flow at the slow and fast corners, into build/seq_flow
+seq_flow: rtl/wake_seq.sv flow/config.mk flow/constraint.sdc
+	tclsh scripts/seq_flow.tcl
 
 # measurement tests, closing on one 'N passed, N failed' line
 test: seq_sim
