@@ -17,7 +17,7 @@ export TMPDIR ?= /tmp
 all: build
 
 # install the Debian packages the build and tests use, where they are missing
-APT_PACKAGES := tcl tcllib make patch
+APT_PACKAGES := tcl tcllib make patch time
 setup:
 	@if echo 'package require json; package require tcltest' | tclsh > /dev/null 2>&1 && command -v patch > /dev/null; then \
 	  echo "tcl, tcllib and patch are installed"; \

@@ -1,9 +1,4 @@
-# wake_seq on sky130hd through the stock OpenROAD-flow-scripts flow
-#
-# Run by scripts/seq_flow.tcl as
-#   make -C $FLOW_HOME DESIGN_CONFIG=<root>/flow/config.mk WORK_HOME=<root>/build/seq_flow ...
-# Only this file and constraint.sdc are the project's; the flow, the platform and the
-# Liberty are read where they are installed.
+# wake_seq on sky130hd
 
 # this folder and the project's root, whatever the flow's working folder is
 SEQ_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))

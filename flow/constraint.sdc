@@ -1,9 +1,7 @@
-# wake_seq: constraints for the stock OpenROAD flow (units ns and pF, as the Liberty's)
-#
-# clk is the 100 kHz bench clock. wake is a static strap and rst_n the reset from la_pwr;
-# restart and ready drive CMOS gates of the analog blocks. Budgets outside the block are
-# 20% of the period each way at most and zero at least, which a 100 kHz CMOS interface
-# meets with a wide margin; the minimum of zero keeps every port's hold check.
+# wake_seq constraints
+
+# wake is a static strap and rst_n comes from la_pwr, so port budgets of 20% of the period
+# with a minimum of zero leave every hold check in place.
 
 current_design wake_seq
 

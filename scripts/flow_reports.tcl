@@ -1,7 +1,4 @@
-# Readers of the OpenROAD flow's own reports, for scripts/seq_flow.tcl and tests/flow.test
-#
-# Each reader takes a report's text and returns a number, or raises an error when the text is
-# not what the flow writes. None of them runs a tool.
+# Readers of the OpenROAD flow reports
 
 namespace eval flow_reports {}
 

@@ -1,11 +1,4 @@
-# wake_seq through the stock OpenROAD flow on sky130hd, slow and fast corners, 5% derate
-#
-#   tclsh scripts/seq_flow.tcl
-#
-# Runs make -C $FLOW_HOME on flow/config.mk from scratch, with every folder of the run under
-# build/seq_flow/, then reads the flow's reports and prints setup_slack_ns, hold_slack_ns,
-# violations and cpu_s (and their parts) as 'name = number'. Exits non-zero if the flow fails,
-# a report is missing, or a figure can't be read. Progress lines start with 'seq_flow:'.
+# wake_seq through the stock OpenROAD flow
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts flow_reports.tcl]
