@@ -88,9 +88,17 @@ blocks: build
 	  signoff sim $(CONFIG) $$bench --corner $$corner --out build/blocks/$$bench.$$corner || exit 1; \
 	done; done
 
-# datasheet plots from the last full sign-off run
+# datasheet plots from a sign-off run folder that holds spec/, with the model bench's run in MODEL
+RUN ?= build/signoff/logamp
+MODEL ?= $(RUN)
+PLOTS ?= doc/plots
 plots:
-	tclsh scripts/plots.tcl build/signoff/logamp/spec doc/plots
+	@if command -v gnuplot > /dev/null && command -v tclsh > /dev/null; then \
+	  echo "gnuplot and tclsh are installed"; \
+	else \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox tcl; \
+	fi
+	tclsh scripts/plots.tcl $(RUN) $(MODEL) $(PLOTS)
 
 # draw la_core in Magic in batch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

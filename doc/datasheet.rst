@@ -234,12 +234,72 @@ that CI runs there and the whole-IP benches run once by ``make crossings``.
 Plots
 -----
 
+The plots are drawn by ``make plots`` from the files that one sign-off run leaves in its run
+folder. Each plot has a caption file next to it in doc/plots (its name with ``.txt``), which
+names the run folder, the bench, each corner with its conditions, and whether each cell was
+simulated from its schematic, from its extracted layout or as the model. The run folder and
+netlist are also printed under each plot.
+
 .. image:: plots/transfer.png
+
+IOUT against IIN at tt, ss_cold and ff_hot from the transfer bench, with the ideal law
+15 nA x log2(Iin / 1 nA) dashed.
+
+.. image:: plots/error.png
+
+IOUT minus the ideal law in % of 123.4 nA at the same corners, with the model's IOUT dashed in
+the colour of its corner.
+
+.. image:: plots/slope_spread.png
+
+The slope per decade of every mismatch sample at tt, by the same least-squares log fit as the
+sign-off figure, with the mean, the mean ± 3σ and the window of 47.3 nA to 52.3 nA.
 
 .. image:: plots/wakeup.png
 
+IOUT, its DC reference and READY against the time after EN rises at ss_cold with 3 nA in.
+
 .. image:: plots/la_core.png
 
-The first two plots are from the first cut's sign-off run and are not yet redrawn from the
-repaired circuit. The layout is drawn from ``build/layout/la_core.gds`` by
-``make layout_plot``.
+The layout is drawn from ``build/layout/la_core.gds`` by ``make layout_plot``.
+
+Until the plots are redrawn from the next sign-off run, the transfer and wake-up plots in the
+repository are from the first cut's run, and the error and slope plots are not drawn yet.
+
+Drawing the plots
+~~~~~~~~~~~~~~~~~
+
+Run ``make plots`` after ``signoff run signoff/logamp.toml``. It installs gnuplot-nox from
+Debian where gnuplot is missing, and writes the plots and their captions to doc/plots. You can
+name another run folder that holds ``spec/`` with RUN, the model bench's run folder with MODEL
+(RUN by default) and the output folder with PLOTS:
+
+::
+
+    make plots RUN=build/signoff/logamp MODEL=build/signoff/logamp PLOTS=doc/plots
+
+The script reads every file below before it draws anything, and stops with an error on a file
+that is missing, garbled or short of its range (a sweep that does not reach from 3 nA to
+300 nA, or a wave that ends less than 400 us after EN rises). Each transistor-level folder must
+also hold the deck ``run.sp`` and the netlist ``cells.spice`` that signoff writes there, which
+give the conditions and the source of each cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Files
+   * - transfer.png
+     - RUN/spec/transfer/tt/transfer.dat, and the same for ss_cold and ff_hot
+   * - error.png
+     - the transfer files, and MODEL/spec/model/tt/model_transfer.dat and the same for ss_cold
+       and ff_hot
+   * - slope_spread.png
+     - RUN/spec/transfer/tt_sample_1/transfer.dat to tt_sample_N, numbered without a gap
+   * - wakeup.png
+     - RUN/spec/wakeup/ss_cold/wave.dat
+
+The transfer bench writes transfer.dat as the sweep index, iin_a, iout_a and pin_a, and the
+wakeup bench writes wave.dat as the time, IOUT, the DC reference, EN, READY, restart and the
+IIN pin. The model bench's model_transfer.dat holds the columns iin_a, iout_model and
+iout_transistor in amps, with no header and one row per input point from 3 nA to 300 nA.

@@ -56,7 +56,8 @@ make check
 
 While designing, `make sim BENCH=wakeup CORNER=ss_cold` runs one bench at one corner, and
 `make seq_sim` runs the sequencer's self-checking RTL bench. `make layout` draws la_core in
-Magic, `make layout_plot` draws its picture, and `make crossings` runs the whole-IP benches
+Magic, `make layout_plot` draws its picture, `make plots RUN=folder` draws the datasheet's
+plots from a sign-off run (datasheet, section Plots), and `make crossings` runs the whole-IP benches
 once at the crossing corners, outside CI (doc/crossings.rst).
 
 ## Pins
