@@ -12,15 +12,16 @@ SEQ := build/seq/wake_seq.spice
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build netlists seq transfer sim seq_sim seq_flow test check signoff clean plots blocks layout layout_plot crossings
+.PHONY: all setup build netlists seq transfer sim seq_sim seq_flow model_sweep test check signoff clean plots blocks layout layout_plot crossings
 
 all: build
 
 # install the Debian packages the build and tests use, where they are missing
-APT_PACKAGES := tcl tcllib make patch time
+APT_PACKAGES := tcl tcllib make patch time gnuplot-nox
 setup:
-	@if echo 'package require json; package require tcltest' | tclsh > /dev/null 2>&1 && command -v patch > /dev/null; then \
-	  echo "tcl, tcllib and patch are installed"; \
+	@if echo 'package require json; package require tcltest' | tclsh > /dev/null 2>&1 && command -v patch > /dev/null \
+	    && command -v gnuplot > /dev/null && test -x /usr/bin/time; then \
+	  echo "tcl, tcllib, patch, time and gnuplot are installed"; \
 	else \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES); \
 	fi
@@ -101,6 +102,10 @@ plots:
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox tcl; \
 	fi
 	tclsh scripts/plots.tcl $(RUN) $(MODEL) $(PLOTS)
+
+# model from 100 pA to 10 uA at each corner's parameters, recorded for the datasheet
+model_sweep:
+	tclsh scripts/model_sweep.tcl $(RUN) doc/model_sweep.csv doc/plots/model_sweep.png
 
 # draw la_core in Magic in batch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

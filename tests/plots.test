@@ -311,17 +311,13 @@ test script-model-missing {a model folder without its files fails and draws noth
     list $code [string match "*is not a folder*" $message] [llength [glob -nocomplain -directory $out *.png]]
 } -result {1 1 0}
 
-test script-complete {a complete run is read in full, and drawn where gnuplot is installed} -body {
+test script-complete {a complete run is read in full and drawn} -body {
     set run [file join $::folder tree_complete]
     write_tree $run
     set out [file join $::folder plots_complete]
     set code [catch {exec tclsh $::script $run $run $out 2>@1} message]
-    if {[auto_execok gnuplot] eq ""} {
-        list [string match "*gnuplot is not installed*" $message] 4
-    } else {
-        list [expr {$code == 0}] [llength [glob -nocomplain -directory $out *.png]]
-    }
-} -result {1 4}
+    list $code [llength [glob -nocomplain -directory $out *.png]]
+} -result {0 4}
 
 file delete -force $folder
 cleanupTests
