@@ -72,10 +72,18 @@ seq_flow: rtl/wake_seq.sv flow/config.mk flow/constraint.sdc
 test: seq_sim
 	tclsh tests/all.tcl
 
-# sign off every configuration, and fail at the end if any of them failed
+# sign off every configuration at once, print each log, and fail at the end if any failed
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/signoff
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config > build/signoff/$$name.log"; \
+	  signoff run $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "==== signoff run $$config"; cat build/signoff/$$name.log; \
 	done; exit $$status
 
 check: setup build test signoff

@@ -70,14 +70,17 @@ Findings on the plan
      - risks the ready flag
      - WAKE clamped to at least 21, a saturating counter, READY set once until reset, restart
        ended on its own count.
-     - make seq_sim at WAKE = 0, 1, 2, 20, 21, 24, 31 and changed mid-count; the planted fault
-       unclamped_wake must fail it
+     - seq_sim (the sequencer's testbench around the model) at WAKE = 0, 1, 2, 20, 21, 24, 31
+       and changed mid-count, with EN dropped during restart and during the count and the
+       clock stopped; the planted fault unclamped_wake must fail its row seq_bench
    * - 8
      - With Ib2 = 1 nA the output clips at 0 below 1 nA, so a model written as the ideal law
        prints 0 dB for the range from 300 pA to 1 uA.
      - printed figure would be false
-     - The model takes its clip from block benches.
-     - not built yet (model bench, pending)
+     - The model takes its clip at the bottom (Ix at 0 below the stage's intercept) and its
+       tops (the input stage's and the output mirror's) from block benches at the corner.
+     - model bench at each corner and at 0 C and 70 C, printing conformance_wide_db as the
+       model finds it (7.5 dB to 7.7 dB, stretch row) next to agreement_pct
    * - 9
      - A 10 GOhm shunt on the IB2 source shifts the intercept by up to 1.4 dB.
      - risks intercept spread
@@ -203,3 +206,37 @@ its fix and the run that now covers it.
      - Not repaired here. The out-of-range bench and the recovery figures belong with the
        datasheet's user guide.
      - none yet
+
+Planted faults
+--------------
+
+Each planted fault is a patch that a designer could make, applied by signoff to a copy of
+the project. The clean design passes the row named here and the patched copy must fail it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - shared_gate_track
+     - Every unit of side b of a core pair takes its gate from side a's gate track
+       (layout/la_core.tcl), so the MB gates lose their resistor strings
+     - LVS of la_core in signoff/core.toml
+   * - reversed_wake_bus
+     - The WAKE bus wired to the sequencer in reverse bit order (spice/logamp.spice), so a
+       strap of 24 reads as 3
+     - wakeup_ready_window (wakeup bench); 3 is clamped to 21, so READY comes three clock
+       cycles before the window that 24 sets
+   * - unclamped_wake
+     - The sequencer compares its count with WAKE unclamped (rtl/wake_seq.sv), so WAKE below
+       21 raises READY early
+     - seq_bench (seq_sim around the model reports failures)
+   * - missing_output_unit
+     - One of the ten output units M12 of la_muldiv left out (xschem/la_muldiv.sch), so Iout
+       is 10% low
+     - muldiv_ratio_high (muldiv_dc); the model bench of the patched copy prints MulGain
+       0.898 at tt against 0.998 (signoff sim of the model bench at tt on the patched copy),
+       while its agreement stays at 0.70%, because the model takes the fault's gain
+

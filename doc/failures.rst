@@ -199,3 +199,16 @@ Release delay on res_xhigh_po
    at ff_hot_lv and ff_rhigh its node ended at 14.9 V and restart_b at -1.1 V, and restart
    never fell. The delay now uses res_high_po units of L=500 (about 9 MOhm in all), the kind
    that la_pwr's reset delay uses, and those runs settle in 91 us and 107 us.
+
+Ringing on the model's settling currents
+   The model bench first read the input loop's time constant from the ammeter in the Ix
+   wire with ngspice's trapezoidal integration. At ss_cold and 70 C the current at 3 nA
+   alternated between 18.3 nA and 24.2 nA every 0.5 us to the end of the run, so no
+   time constant could be read. The settling deck now integrates with Gear, as the
+   stage's own wake-up bench does.
+
+Model grid read from its own label
+   The first multiplier grid of the model bench printed its heading as "grid around
+   Iref = ...", which the reader of the "grid Ix Iref Iout" lines took for a garbled point
+   and stopped on (model bench in a copy with the missing_output_unit fault). The heading
+   now reads "sweeping the multiplier around Iref".

@@ -211,3 +211,20 @@ set fit [measure::log_fit $wide $wide_out]
 puts [format "model from 300 pA to 1 uA: %.4g nA a decade, worst at %.3g nA" \
     [expr {[dict get $fit slope] * 1e9}] [expr {[dict get $fit worst_input] * 1e9}]]
 figure conformance_wide_db [dict get $fit conformance_db]
+
+# the same range on the transistors, from the chain sweep
+set circuit_inputs {}
+set circuit_outputs {}
+foreach row $chain {
+    if {[lindex $row 0] >= 2.9e-10 && [lindex $row 0] <= 1.01e-6} {
+        lappend circuit_inputs [lindex $row 0]
+        lappend circuit_outputs [lindex $row 5]
+    }
+}
+set circuit_fit [measure::log_fit $circuit_inputs $circuit_outputs]
+set circuit_model [run_model chain $circuit_inputs]
+lassign [fit::agreement $circuit_inputs $circuit_model $circuit_outputs $full_scale] wide_agreement wide_input
+puts [format "circuit from 300 pA to 1 uA: %.4g nA a decade, model within %.3g%% of full scale (worst at %.3g nA)" \
+    [expr {[dict get $circuit_fit slope] * 1e9}] $wide_agreement [expr {$wide_input * 1e9}]]
+figure circuit_conformance_wide_db [dict get $circuit_fit conformance_db]
+figure agreement_wide_pct $wide_agreement

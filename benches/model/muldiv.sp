@@ -26,7 +26,7 @@ Xload load load vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=
 Cload iout 0 0.5p
 
 .control
-echo "grid around Iref = $&iref_center"
+echo "sweeping the multiplier around Iref = $&iref_center"
 foreach scale 0.8 1 1.25
   let reference = iref_center * $scale
   alter Iiref dc = $&reference

@@ -8,6 +8,9 @@ Vib4 ib4m ib4m_b 0
 Viref iref_m iref 0
 Vim im im_o 0
 
+* Gear integration keeps trapezoidal ringing off the nanoampere branch currents
+.option method=gear
+
 .control
 set wr_singlescale
 save i(Vix) i(Vsense)
