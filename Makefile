@@ -12,7 +12,7 @@ SEQ := build/seq/wake_seq.spice
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build netlists seq transfer sim seq_sim seq_flow model_sweep test check signoff clean plots blocks layout layout_plot crossings
+.PHONY: all setup build netlists seq transfer sim seq_sim seq_flow model_sweep results test check signoff clean plots blocks layout layout_plot crossings
 
 all: build
 
@@ -110,6 +110,20 @@ plots:
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox tcl; \
 	fi
 	tclsh scripts/plots.tcl $(RUN) $(MODEL) $(PLOTS)
+
+# datasheet tables from the sign-off runs under SIGNOFF_RUNS, named by LABEL
+SIGNOFF_RUNS ?= build/signoff
+LABEL ?= the sign-off runs in $(SIGNOFF_RUNS)
+CORNER_ROWS := conformance slope_tempco function stability startup startup_bias startup_low_input \
+  wakeup_ready_window wakeup_output_charge model_agreement muldiv_ratio_worst ref_drain_diff
+results:
+	tclsh scripts/results_table.tcl $(SIGNOFF_RUNS)/logamp/spec/table.md doc/results_logamp.rst "$(LABEL)" \
+	  signoff/logamp.limits.toml signoff/logamp.toml
+	tclsh scripts/corner_table.tcl $(SIGNOFF_RUNS)/logamp/spec/values.csv doc/results_corners.rst "$(LABEL)" \
+	  $(CORNER_ROWS)
+	tclsh scripts/results_table.tcl $(SIGNOFF_RUNS)/core/spec/table.md doc/results_core.rst "$(LABEL)" signoff/core.toml
+	tclsh scripts/results_table.tcl $(SIGNOFF_RUNS)/crossings/spec/table.md doc/results_crossings.rst "$(LABEL)" \
+	  signoff/crossings.toml
 
 # model from 100 pA to 10 uA at each corner's parameters, recorded for the datasheet
 model_sweep:

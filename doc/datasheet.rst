@@ -1,194 +1,167 @@
 Logarithmic amplifier datasheet
 ===============================
 
-The macro converts an input current of 3 nA to 300 nA into an output current of
-15 nA x log2(Iin / 1 nA), 49.8 nA per decade from 23.8 nA to 123.4 nA. It runs from
-1.6 V to 2.0 V over 0 C to 70 C. With EN low every branch from VDD is open, the input pin is
-held near its operating level and IOUT is 0. When EN rises, a restart pulse sets the loop
-nodes, the output settles, and READY rises once after the number of clock cycles that WAKE
-sets (at least 21).
+The macro takes the sunk electrode current of a potentiostat, 3 nA to 300 nA, and sinks an
+output current of 15 nA x log2(Iin / 1 nA) at its IOUT pin, which is 49.8 nA per decade from
+23.8 nA to 123.4 nA. It runs from one supply of 1.6 V to 2.0 V over 0 C to 70 C in sky130A.
+You power it down between samples with EN. When EN rises, the macro restarts its loops and
+raises READY once its output has settled, after the number of clock cycles that you strap on
+WAKE.
 
-The figures come from the sign-off benches in the clean-clone CI run of commit 3666c7a on 2026-12-23, with
-la_core simulated from its extracted layout and every other leaf from its schematic (xschem
-netlists with estimated wire loads and junction areas, in ngspice with the sky130A models).
-None comes from a model, which is not written yet.
+Two matched log stages follow Hart's extended translinear principle. Each stage holds a
+res_high_po resistor in a weak-inversion loop, so the resistor current is
+(n U_T / R) ln(I1 / I2). The input stage runs at Iin against IB2 and gives Ix, the reference
+stage runs at a 2:1 ratio of IB4 copies and gives Iref = (n U_T / R) ln 2, and a pMOS
+translinear multiplier-divider forms Ib4 Ix / Iref, which cancels n, U_T and R. The gain is
+set by IB4 and the intercept by IB2.
 
-Results
--------
+::
 
-The row of the specification applies at the corner in parentheses, and the other corners are
-printed by the same bench. Rows marked open stand on signoff/pending with their reasons.
+               IB2  IB4                                         EN  CLK  WAKE[4:0]
+                |    |                                           |    |     |
+            +---v----v---+  bias copies, 2:1 pair       +--------v----v-----v---+
+            |  la_bias   |------------------------+     | la_pwr    wake_seq    |
+            +--+-----+---+                        |     | header    (sky130_fd  |
+               |     |   restart pull-up          |     | detector  _sc_hd)     |
+       IIN  +--v-----v--+   Ix   +-----------+    |     | isolation             |
+      ----->| la_stage  |------->|           |<---+     +--+------------+-------+
+            |  input    |        | la_muldiv |  Ib4        | en, restart| READY
+            +-----+-----+  Iref  |  Ib4 Ix   |             v            v
+                  | core |------>|  ------   |       every block
+            +-----+-----+        |   Iref    |
+            | la_stage  |        +-----+-----+
+            | reference |              | Iout      +--------+
+            +-----------+              +---------->| la_out |-----> IOUT
+               la_core: log devices and R array    +--------+
+
+Every figure in this datasheet names the run that made it. Unless a row says otherwise, the
+figures come from ``signoff run`` in the clean-clone CI run named in the results section, on
+the schematics of la_stage, la_muldiv, la_out, la_bias and la_pwr (xschem netlists with
+junction areas and estimated wire loads) with la_core simulated from its extracted layout
+(Magic, capacitance only), in ngspice with the sky130A models. Figures marked "model" come
+from the real-number model, whose parameters the model bench extracts from block benches at
+the same corner.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 30 40
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.6 V to 2.0 V
+     - one supply for the analog blocks and the sequencer
+   * - IIN
+     - current into the pin
+     - 3 nA to 300 nA; the pin sits at 0.59 V to 1.14 V over the sign-off corners
+       (transfer, iin_pin_low_v and iin_pin_high_v)
+     - electrode current; see "Input out of range" for 0 and above 300 nA
+   * - IOUT
+     - current into the pin
+     - 0 to 130 nA, with the pin between 0.5 V and VDD - 0.2 V
+     - log-coded output; 0 while EN is low and until 13 us to 15 us after restart ends
+   * - IB2
+     - current into the pin
+     - 1 nA
+     - intercept bias
+   * - IB4
+     - current into the pin
+     - 15 nA
+     - gain bias and the source of every internal bias
+   * - EN
+     - CMOS input
+     - 0 or VDD
+     - 1 runs the macro, 0 powers it down
+   * - CLK
+     - CMOS input
+     - 100 kHz
+     - sequencer clock; it may stop while EN is high
+   * - WAKE[4:0]
+     - static CMOS inputs
+     - 0 to 31, used as at least 21
+     - clock cycles from the reset release to READY
+   * - READY
+     - CMOS output
+     - 0 or VDD
+     - 1 once the output has settled, 0 while powered down
+
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Bench
-   * - Log conformance, 3 nA to 300 nA
-     - at most 1.5 dB
-     - 0.424 dB
-     - 0.450 dB
-     - 0.459 dB
-     - transfer
-   * - Slope per decade (analog blocks, DC)
-     - printed
-     - 50.13 nA
-     - 49.22 nA
-     - 51.19 nA
-     - transfer
-   * - Intercept (nominal)
-     - within ±4 dB at 3σ (tt)
-     - 0.59 dB
-     - 0.51 dB
-     - 0.76 dB
-     - transfer
-   * - Intercept, mean ± 3σ of 30 samples
-     - within ±4 dB
-     - -0.66 dB to 2.02 dB
-     -
-     -
-     - transfer
-   * - Error against the ideal law, mean + 3σ of 30 samples
-     - at most 10 %
-     - 8.59 %
-     -
-     -
-     - transfer
-   * - Slope, mean ± 3σ of 30 samples
-     - 47.3 nA to 52.3 nA
-     - 45.7 nA to 54.9 nA (open)
-     -
-     -
-     - transfer
-   * - Slope change, 0 C and 70 C against 27 C
-     - at most 3 %
-     - 0.90 %
-     - 0.98 %
-     - 0.97 %
-     - tempco
-   * - Supply power at 30 nA (tt row)
-     - at most 4 uW
-     - 1.14 uW
-     - 0.87 uW
-     - 1.64 uW
-     - power
-   * - Supply current with EN low (ff_hot row)
-     - at most 20 nA
-     - 1.80 nA
-     - 1.63 nA
-     - 2.06 nA
-     - pd
-   * - Wake-up at 3 nA to within 2.47 nA (ss_cold row)
-     - at most 200 us
-     - 133.5 us
-     - 135.8 us
-     - 156.3 us
-     - wakeup
-   * - Charge of IOUT above 130 nA after EN
-     - at most 0.1 pC
-     - 0 pC
-     - 0 pC
-     - 0 pC
-     - wakeup
-   * - Whole-IP slope per decade (tt row)
-     - 47.3 nA to 52.3 nA
-     - 50.18 nA
-     - 49.30 nA
-     - 51.21 nA
-     - function
-   * - Whole-IP error at 3, 30, 300 nA
-     - at most 10 % of 123.4 nA
-     - 1.31 %
-     - 2.21 %
-     - 2.20 %
-     - function
-   * - Worst phase margin of every loop
-     - at least 45 deg
-     - 65.7 deg
-     - 67.3 deg
-     - 66.4 deg
-     - stability
-   * - Supply ramp in 10 us, 30 nA
-     - at most 200 us
-     - 98.2 us
-     - 94.5 us
-     - 104.8 us
-     - startup
-   * - Supply, IB2 and IB4 ramp in 10 us, 30 nA
-     - at most 200 us
-     - 99.2 us
-     - 114.9 us
-     - 104.9 us
-     - startup_bias
-   * - Supply ramp in 10 us, 3 nA, pin from 0 V
-     - at most 200 us
-     - 140.6 us
-     - 134 us
-     - 160.7 us
-     - startup_3n
-   * - READY after EN, WAKE = 24
-     - 242 us to 270 us
-     - 245 us
-     - 255 us
-     - 245 us
-     - wakeup
-   * - Multiplier ratio, worst over Iref and Ix
-     - at most 2 %
-     - 3.12 % (open)
-     - 2.83 % (open)
-     - 3.61 % (open)
-     - muldiv_dc
-   * - Reference pair drain difference
-     - at most 27 mV
-     - 1.66 mV
-     - 0.19 mV
-     - 3.39 mV
-     - stage_dc
-   * - IIN pin at 3 nA and 300 nA
-     - printed
-     - 0.74 V to 1.05 V
-     - 0.85 V to 1.14 V
-     - 0.59 V to 0.93 V
-     - transfer
-   * - Folder
-     - Contents
-   * - xschem
-     - leaf schematics (la_core, la_stage, la_muldiv, la_out, la_bias, la_pwr) and xschemrc
-   * - layout
-     - la_core.tcl (Magic) and the script that draws its picture
-   * - spice
-     - la_analog.spice and logamp.spice, the levels above the leaves
-   * - rtl
-     - wake_seq.sv
-   * - benches
-     - the sign-off benches, their fixtures, and block benches in benches/blocks
-   * - scripts
-     - Tcl measurements, the stability and leakage benches, synthesis and the gate-level SPICE writer
-   * - signoff
-     - logamp.toml, crossings.toml, core.toml, the copied limits, and the pending list
-   * - tests
-     - tcltest suites, the sequencer's RTL bench, cases
-   * - doc
-     - datasheet, design review, design failures, layout, crossings
+   * - Condition
+     - Range
+     - Sign-off corners
+   * - Supply
+     - 1.6 V to 2.0 V
+     - 1.8 V (tt), 1.6 V (ss_cold), 2.0 V (ff_hot)
+   * - Temperature
+     - 0 C to 70 C
+     - 27 C (tt), 0 C (ss_cold), 70 C (ff_hot)
+   * - Process
+     - sky130A tt, ss, ff
+     - devices, resistors and capacitors at tt, at ss with high passives, at ff with low
+       passives; the crossings pair them the other way (doc/crossings.rst)
+   * - Input source
+     - 100 GOhm and 2 pF or more
+     - as in every bench
+   * - Bias sources
+     - 100 GOhm and 0.2 pF each, to VSS
+     - as in every bench
+   * - IOUT load
+     - a diode-connected pMOS from VDD, or any sink that holds the pin between 0.5 V and
+       VDD - 0.2 V
+     - pfet_01v8 of W = 1 um, L = 1 um with 0.5 pF
+   * - EN and CLK
+     - CMOS levels, edges of 10 ns
+     - driven through 1 kOhm
 
-Operation
----------
+Results
+-------
 
-The input stage holds the IIN pin with a source follower (MF) on the gate of the input log
-device MA. MF carries the resistor current alone, and a pMOS and an nMOS mirror, each of two units a side
-behind about 2 MOhm of source resistance, copy it into the multiplier as Ix. Cascodes hold the
-drains of each log pair at one level. The reference stage is the same cell at 45 nA against
-22.5 nA and gives Iref. The multiplier-divider's pfet_01v8_lvt units (4, 8, 5 and 10 of one size
-for M9, M10, M11 and M12, so both pairs run at equal density) form Iout = Ib4 Ix / Iref, and a
-cascoded nMOS mirror sinks Iout at the IOUT pin through a gate that opens about 20 us after
-restart ends. Restart holds the multiplier as in power-down (s1 open, M9 to M12 gates low), so
-after a supply ramp its gates start below their levels and rise to them within microseconds.
+The table lists every row of the specification and the project's own rows, each with its
+limit, its worst figure over the corners that the row names and the corner where it lies. The
+status says whether the row was met and whether it was judged on the schematic with la_core
+extracted or on the model. Each bench prints the other corners as well.
 
-The wake-up sequence after EN rises is:
+.. include:: results_logamp.rst
+
+The main figures at each corner from the same run:
+
+.. include:: results_corners.rst
+
+The drawn core is judged on its own in signoff/core.toml (zero DRC errors, an LVS match and
+the resistor ratio of the two interleaved strings):
+
+.. include:: results_core.rst
+
+Crossings
+~~~~~~~~~
+
+The crossing corners (fast devices hot at 1.6 V, slow devices cold at 2.0 V, and each device
+corner against the other resistor corner) are judged by signoff/crossings.toml on the DC
+benches, with the whole-IP benches run once by ``make crossings`` (doc/crossings.rst):
+
+.. include:: results_crossings.rst
+
+Power-down and wake-up
+----------------------
+
+With EN low, series switches on the ground side open every branch from VDD, the output
+mirror is clamped, the input pin is held near its operating level, and the sequencer's rail
+is switched off by a pfet_01v8_hvt header. The IB2 and IB4 input devices stay on from the
+bias currents, so the slowest bias nodes are ready at wake-up. The supply current with EN low
+is given in the results (pd, and the leakage line of each leaf).
+
+When EN rises the sequence at ss_cold, 1.6 V and 0 C with 3 nA in is:
 
 .. list-table::
    :header-rows: 1
@@ -196,49 +169,136 @@ The wake-up sequence after EN rises is:
    * - Time after EN
      - Event
    * - below 1 us
-     - biases and the sequencer rail are on, restart is asserted, IIN is pulled up to the hold level
+     - biases and the sequencer rail are on, restart is asserted, IIN is pulled up to its
+       hold level
    * - 4 us to 6 us
-     - la_pwr releases the sequencer's reset (after the supply detector reports VDD above 1.24 V to 1.46 V)
+     - la_pwr releases the sequencer's reset, once its supply detector sees VDD above
+       about 1.45 V
    * - 25 us to 45 us
      - restart ends on the fourth clock edge after the reset release
-   * - about 20 us after restart ends
+   * - 13 us to 15 us after restart ends
      - la_out's output gate opens (IOUT is 0 until then)
    * - 134 us to 157 us
-     - output within 2.47 nA of its final value at 3 nA (wakeup at tt, ss_cold and ff_hot)
+     - IOUT within 2.47 nA of its final value at 3 nA (wakeup at tt, ss_cold, ff_hot)
    * - 242 us to 270 us
      - READY rises on the clock edge after WAKE edges (WAKE = 24)
 
-Power-down and supply ramps
----------------------------
+READY rises on the (N + 1)-th rising clock edge after the reset release, where N is WAKE or
+21, whichever is larger. With a 100 kHz clock and the release 4 us to 6 us after EN, READY
+comes N x 10 us + 5 us to N x 10 us + 15 us after EN. The smallest setting, 21, still leaves
+READY at least 55 us after the slowest wake-up of the results. If you stop CLK, the count
+holds and READY waits for the missing edges. If EN falls at any time, READY falls and
+restart is asserted at once, and the next rising edge of EN starts the whole sequence again.
 
-Series switches on the ground side open every branch from VDD, the log devices' gates are
-clamped, and the sequencer's rail is switched off by a pfet_01v8_hvt header. The IB2 and IB4
-input devices stay on from the bench currents, so the slowest bias nodes are ready at wake-up.
-A follower drives the IB2 copy gates, so the 1 nA charges only its own pin, and during restart
-the 1 nA nodes are precharged and the IB4 pMOS gates pulled to their level, so the macro also
-starts when IB2 and IB4 ramp with the supply (startup_bias).
-On a supply ramp with EN tied to VDD the supply detector keeps the sequencer in reset and
-restart asserted until VDD has passed its threshold.
+IOUT is held at 0 until the output gate opens, and the wakeup bench reads no charge above
+130 nA at any sign-off corner. After a supply ramp with EN tied high the output overshoots
+while the stages settle, before READY rises (startup prints the peak and the charge above
+130 nA). On a slow supply ramp the supply detector keeps the sequencer in reset and restart
+asserted until VDD has passed its threshold, so READY still rises once, after the output has
+settled (startup_slow).
 
-At EN rising IOUT is held at 0 until about 20 us after restart ends (an RC delay in la_out),
-while the multiplier, held off through restart, comes up. The wakeup bench reads 0 pC above
-130 nA at tt, ss_cold and ff_hot.
+Input out of range
+------------------
 
-Crossings
----------
+.. include:: range.rst
 
-The crossing corners (fast devices hot at 1.6 V, slow devices cold at 2.0 V, and each device
-corner against the other resistor corner) are in doc/crossings.rst, with the short benches
-that CI runs there and the whole-IP benches run once by ``make crossings``.
+Using the model in a chip simulation
+------------------------------------
+
+model/logamp.sv is a real-number SystemVerilog model of the macro with the macro's pins.
+IIN, IB2, IB4 and IOUT are currents in amps as ``real`` ports (IOUT is the current that the
+pin sinks), VDD is the supply in volts, and EN, CLK, WAKE and READY are logic. READY comes from
+the sequencer's own RTL (rtl/wake_seq.sv), which the model instantiates. Compile both files
+with Icarus Verilog (``iverilog -g2012``) or any simulator with real ports.
+
+The model follows the circuit's equations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Model
+   * - Input stage
+     - Ix = SlopeRatio (IrefNa / ln 2) ln(IIN / IB2) + OffsetNa, at 0 below the intercept and at
+       most IxMaxNa
+   * - Output
+     - IOUT = Mirror MulGain BiasCopy IB4 (Ix / IrefNa)^MulExponent, at most OutMaxNa
+   * - Settling
+     - after restart Ix rises from 0 with a first-order lag whose time constant is
+       interpolated on log(IIN) between Tau3nUs, Tau30nUs and Tau300nUs
+   * - Timing
+     - the sequencer's reset is released ResetUs after EN rises with VDD above 1.45 V, and
+       IOUT is released ReleaseUs after restart falls
+   * - Power-down
+     - IOUT is 0 and READY is 0 while EN is low or VDD is below 1.45 V
+
+The model bench (``signoff sim signoff/logamp.toml model --corner C``) runs the blocks at the
+corner through the sign-off netlists: la_stage with la_core and la_bias in place at 3 nA, 30 nA
+and 300 nA with the reference stage, la_muldiv over a grid of Ix and Iref around the corner's
+own Iref, la_out over its input range and its release after restart, the input loop's settling
+after restart at 3 nA, 30 nA and 300 nA, and la_pwr's reset release. It fits the parameters and
+writes them to ``params.svh`` in its run folder, as a parameter override list. Instantiate the
+model with the corner that your chip simulation runs at:
+
+::
+
+    logamp #(
+    `include "params.svh"
+    ) u_logamp (
+      .IIN(iin), .IB2(ib2), .IB4(ib4), .VDD(vdd), .IOUT(iout),
+      .EN(en), .CLK(clk), .WAKE(wake), .READY(ready)
+    );
+
+Its parameters at the sign-off corners are in the results (the model bench prints each as
+``param_*``), and the model's defaults are round values near tt. The bench then runs the model
+over the transfer sweep and compares it with the transistor transfer of la_analog at the same
+corner (model_agreement). It also runs the model from 300 pA to 1 uA at 0 C and 70 C for the
+stretch row conformance_wide, and prints the same range on the transistors
+(circuit_conformance_wide_db) and the model's distance from them there (agreement_wide_pct).
+
+The model does not model noise, supply rejection, the pin voltages, mismatch, the output
+overshoot after a supply ramp, the recovery from an input at 0, or the transistor-level
+timing of EN and CLK. Settling is first-order, fitted to the time at which the input loop
+enters a band of 10% of its step, which at 3 nA is the band of the wake-up row.
+
+``make model_sweep RUN=folder`` runs the model from 100 pA to 10 uA at each corner's
+parameters from a model bench run folder, and records the transfer and its error in
+doc/model_sweep.csv with the date and command, with the plot doc/plots/model_sweep.png.
+
+Sequencer layout
+----------------
+
+.. include:: sequencer.rst
+
+Not met or not built
+--------------------
+
+signoff/pending lists every row that is open, and ``signoff run`` prints it. Each open row
+has three recorded attempts and its analysis in doc/failures.rst:
+
+- slope_spread: the slope over 30 mismatch samples at tt, mean plus and minus 3 sigma, is
+  wider than 47.3 nA to 52.3 nA per decade (figure in the results). The remaining spread
+  comes from the stage mirrors and the 2:1 bias pair.
+- muldiv_ratio_worst: the multiplier's ratio over its grid of Iref and Ix misses 2%, at every
+  corner and crossing, because the lvt slope factor still moves with current density. At the
+  currents that each corner actually uses, the error is 0.1% to 3.0%.
+
+The stretch row conformance_wide (300 pA to 1 uA on the model) is printed and gates nothing.
+With IB2 = 1 nA the output clips at 0 below about 1 nA, so the model and the transistors both
+read about 7.5 dB to 7.8 dB there. A wide-range mode (IB2 = 100 pA and IB4 = 9 nA) is not
+built.
+
+Noise is not characterised, because ngspice has no periodic noise analysis. The recovery of
+the input pin after the input falls to 0 is not repaired in the circuit (see "Input out of
+range").
 
 Plots
 -----
 
-The plots are drawn by ``make plots`` from the files that one sign-off run leaves in its run
-folder. Each plot has a caption file next to it in doc/plots (its name with ``.txt``), which
-names the run folder, the bench, each corner with its conditions, and whether each cell was
-simulated from its schematic, from its extracted layout or as the model. The run folder and
-netlist are also printed under each plot.
+Each plot is drawn by ``make plots`` from the files of one sign-off run, and has a caption
+file next to it in doc/plots (its name with ``.txt``), which names the run folder, the bench,
+each corner with its conditions, and whether each cell was simulated from its schematic, from
+its extracted layout or as the model.
 
 .. image:: plots/transfer.png
 
@@ -247,13 +307,14 @@ IOUT against IIN at tt, ss_cold and ff_hot from the transfer bench, with the ide
 
 .. image:: plots/error.png
 
-IOUT minus the ideal law in % of 123.4 nA at the same corners, with the model's IOUT dashed in
-the colour of its corner.
+IOUT minus the ideal law in % of 123.4 nA at the same corners, with the model's IOUT from
+the model bench of the same run dashed in the colour of its corner.
 
 .. image:: plots/slope_spread.png
 
 The slope per decade of every mismatch sample at tt, by the same least-squares log fit as the
-sign-off figure, with the mean, the mean ± 3σ and the window of 47.3 nA to 52.3 nA.
+sign-off figure, with the mean, the mean plus and minus 3 sigma, and the window of 47.3 nA to
+52.3 nA.
 
 .. image:: plots/wakeup.png
 
@@ -261,45 +322,9 @@ IOUT, its DC reference and READY against the time after EN rises at ss_cold with
 
 .. image:: plots/la_core.png
 
-The layout is drawn from ``build/layout/la_core.gds`` by ``make layout_plot``.
+The layout of la_core, drawn from ``build/layout/la_core.gds`` by ``make layout_plot``.
 
-Until the plots are redrawn from the next sign-off run, the transfer and wake-up plots in the
-repository are from the first cut's run, and the error and slope plots are not drawn yet.
-
-Drawing the plots
-~~~~~~~~~~~~~~~~~
-
-Run ``make plots`` after ``signoff run signoff/logamp.toml``. It installs gnuplot-nox from
-Debian where gnuplot is missing, and writes the plots and their captions to doc/plots. You can
-name another run folder that holds ``spec/`` with RUN, the model bench's run folder with MODEL
-(RUN by default) and the output folder with PLOTS:
-
-::
-
-    make plots RUN=build/signoff/logamp MODEL=build/signoff/logamp PLOTS=doc/plots
-
-The script reads every file below before it draws anything, and stops with an error on a file
-that is missing, garbled or short of its range (a sweep that does not reach from 3 nA to
-300 nA, or a wave that ends less than 400 us after EN rises). Each transistor-level folder must
-also hold the deck ``run.sp`` and the netlist ``cells.spice`` that signoff writes there, which
-give the conditions and the source of each cell.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Plot
-     - Files
-   * - transfer.png
-     - RUN/spec/transfer/tt/transfer.dat, and the same for ss_cold and ff_hot
-   * - error.png
-     - the transfer files, and MODEL/spec/model/tt/model_transfer.dat and the same for ss_cold
-       and ff_hot
-   * - slope_spread.png
-     - RUN/spec/transfer/tt_sample_1/transfer.dat to tt_sample_N, numbered without a gap
-   * - wakeup.png
-     - RUN/spec/wakeup/ss_cold/wave.dat
-
-The transfer bench writes transfer.dat as the sweep index, iin_a, iout_a and pin_a, and the
-wakeup bench writes wave.dat as the time, IOUT, the DC reference, EN, READY, restart and the
-IIN pin. The model bench's model_transfer.dat holds the columns iin_a, iout_model and
-iout_transistor in amps, with no header and one row per input point from 3 nA to 300 nA.
+Run ``make plots RUN=folder`` on a folder that holds a sign-off run's ``spec/``. The target
+installs gnuplot-nox from Debian where gnuplot is missing. The script reads every file before
+it draws anything, and stops with an error on a file that is missing, garbled or short of its
+range.

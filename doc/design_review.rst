@@ -198,8 +198,8 @@ its fix and the run that now covers it.
      - At EN rising IOUT peaked at 2.1 uA (tt) and 4.15 uA (ff_hot), 2.4 pC to 2.9 pC above
        full scale.
      - A transmission gate in la_out holds IOUT at 0 until restart falls; since the multiplier
-       is now held off through restart as well, the gate opens about 20 us after restart
-       falls (RC delay in la_out).
+       is now held off through restart as well, the gate opens 13 us to 15 us after restart
+       falls (RC delay in la_out; model bench at each corner).
      - wakeup printing iout_peak_na and iout_excess_pc, row wakeup_output_charge
    * - 17
      - Out-of-range inputs: the pin collapses at zero input and recovers slowly.

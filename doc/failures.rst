@@ -71,8 +71,9 @@ Start-up at 3 nA from a discharged pin
    (the gate clamp) now follow restart, so the gates start below their levels after any ramp,
    and the diodes pull them up in a few microseconds. The multiplier then wakes at the end of
    restart, which put 2.7 pC above 130 nA into IOUT at ff_hot (wakeup); la_out's output switch
-   now opens about 20 us after restart falls (an RC of 18 res_high_po units and four pMOS
-   capacitors), and wakeup_output_charge reads 0 pC. startup_3n at ss_cold: 130 us
+   now opens on an RC of 18 res_high_po units and four pMOS
+   capacitors (IOUT reaches half its value 13 us to 15 us after restart falls in the model
+   bench), and wakeup_output_charge reads 0 pC. startup_3n at ss_cold: 130 us
    (signoff sim, schematic with la_core extracted).
 
 Slope spread over mismatch, three attempts
