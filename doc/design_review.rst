@@ -203,9 +203,9 @@ its fix and the run that now covers it.
      - wakeup printing iout_peak_na and iout_excess_pc, row wakeup_output_charge
    * - 17
      - Out-of-range inputs: the pin collapses at zero input and recovers slowly.
-     - Not repaired here. The out-of-range bench and the recovery figures belong with the
-       datasheet's user guide.
-     - none yet
+     - Not repaired. The datasheet gives the figures and the EN pulse that recovers the
+       macro (section Input out of range); no pin clamp was added.
+     - range and recovery_en_high at every corner in CI; recovery_en_pulse by make recovery
 
 Planted faults
 --------------

@@ -206,6 +206,105 @@ proc settle {folder} {
     }
 }
 
+# samples from a time on
+proc samples_from {times values from} {
+    set kept {}
+    foreach time $times value $values {
+        if {$time >= $from} { lappend kept $value }
+    }
+    return $kept
+}
+
+# first rising edge of the input current, which must start low and end high
+proc input_step {times inputs} {
+    set end [lindex $inputs end]
+    if {$end <= 0} {
+        error "the input ends at [format %.3g $end] A, not above 0"
+    }
+    set step [measure::crossing $times $inputs [expr {$end / 2}] rise]
+    if {$step eq ""} {
+        error "the input never steps up to [format %.3g $end] A"
+    }
+    return $step
+}
+
+# settling after the input steps from 0 to 3 nA with EN held high
+proc recovery_en_high {folder} {
+    set wave [waveform $folder {iout reference input iin}]
+    set times [dict get $wave time]
+    set step [input_step $times [dict get $wave input]]
+    set final [lindex [dict get $wave reference] end]
+    set result [measure::settle_time $times [dict get $wave iout] $step $::band final $final]
+    if {![dict get $result settled]} {
+        puts "output has not settled: [dict get $result reason]"
+    }
+    puts [format "final value from the DC reference: %.3f nA" [expr {$final * 1e9}]]
+    figure recovery_en_high_us [expr {[dict get $result time] * 1e6}]
+    figure pin_step_v [lindex [samples_from $times [dict get $wave iin] $step] 0]
+    figure pin_end_v [lindex [dict get $wave iin] end]
+}
+
+# settling and READY after an EN pulse that follows the input step
+proc recovery_en_pulse {folder} {
+    set vdd [supply]
+    set half [expr {$vdd / 2}]
+    set wave [waveform $folder {iout reference en ready restart iin input}]
+    set times [dict get $wave time]
+    set step [input_step $times [dict get $wave input]]
+    set ready_at_step [lindex [samples_from $times [dict get $wave ready] $step] 0]
+    if {$ready_at_step < 0.9 * $vdd} {
+        error "READY is low ([format %.3g $ready_at_step] V) when the input steps, so the macro had not settled"
+    }
+    set low [measure::crossing $times [dict get $wave en] $half fall $step]
+    if {$low eq ""} {
+        error "EN never falls after the input step"
+    }
+    set high [measure::crossing $times [dict get $wave en] $half rise $low]
+    if {$high eq ""} {
+        error "EN never rises again after it falls"
+    }
+    figure en_low_us [expr {($high - $low) * 1e6}]
+    figure pin_step_v [lindex [samples_from $times [dict get $wave iin] $step] 0]
+
+    set final [lindex [dict get $wave reference] end]
+    set result [measure::settle_time $times [dict get $wave iout] $high $::band final $final]
+    if {![dict get $result settled]} {
+        puts "output has not settled: [dict get $result reason]"
+    }
+    puts [format "final value from the DC reference: %.3f nA" [expr {$final * 1e9}]]
+    set settle [expr {[dict get $result time] * 1e6}]
+    figure recovery_en_pulse_us $settle
+
+    # READY after the pulse
+    set ready [measure::crossing $times [dict get $wave ready] $half rise $high]
+    if {$ready eq ""} {
+        error "READY never rises after EN rises again"
+    }
+    set later [samples_from $times $times $high]
+    figure ready_rises [measure::count_crossings $later [samples_from $times [dict get $wave ready] $high] $half rise] %d
+    set ready_us [expr {($ready - $high) * 1e6}]
+    figure ready_us $ready_us
+    figure ready_margin_us [expr {$ready_us - $settle}]
+
+    # restart and the pin when it ends
+    set release [measure::crossing $times [dict get $wave restart] $half fall $high]
+    if {$release eq ""} {
+        error "restart never falls after EN rises again"
+    }
+    figure restart_us [expr {($release - $high) * 1e6}]
+    figure iin_at_restart_v [lindex [samples_from $times [dict get $wave iin] $release] 0]
+
+    # The run starts from the power-down operating point at zero input, where the pin is about
+    # as low as after a long time at zero input with EN high, so the first wake-up shows the
+    # restart pull-up lifting a collapsed pin.
+    set first [measure::crossing $times [dict get $wave restart] $half fall]
+    figure iin_start_v [lindex [dict get $wave iin] 0]
+    figure iin_first_restart_v [lindex [samples_from $times [dict get $wave iin] $first] 0]
+    set output [measure::excess $later [samples_from $times [dict get $wave iout] $high] $::output_max]
+    figure iout_peak_na [expr {[dict get $output peak] * 1e9}]
+    figure iout_excess_pc [expr {[dict get $output charge] * 1e12}]
+}
+
 lassign $argv bench folder
 if {$folder eq ""} {
     if {![info exists env(SIGNOFF_DIR)]} {
@@ -216,7 +315,7 @@ if {$folder eq ""} {
 }
 set procedures {transfer transfer tempco tempco function function power power pd pd leakage leakage
     wakeup settle startup settle startup_3n settle startup_slow settle
-    startup_bias settle}
+    startup_bias settle recovery_en_high recovery_en_high recovery_en_pulse recovery_en_pulse}
 if {![dict exists $procedures $bench]} {
     puts stderr "unknown bench $bench"
     exit 2

@@ -1,0 +1,89 @@
+# Recovery figures from out-of-range input
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+
+# run the post script on a case folder and return its figures as a dict
+proc post {bench case} {
+    set output [exec env SIGNOFF_VDD=1.8 tclsh [file join $::root scripts bench_post.tcl] $bench \
+        [file join $::cases $case]]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        } elseif {[string match "output has not settled*" $line]} {
+            dict set figures unsettled 1
+        }
+    }
+    return $figures
+}
+
+proc near {value target tolerance} {
+    expr {abs($value - $target) <= $tolerance}
+}
+
+puts "EN held high"
+
+# output 23.8 nA (1 - exp(-(t - 500 us) / 50 us)), input step at 21 us:
+# 500 us + 50 us ln(23.8 / 2.47) - 21 us = 592.27 us
+test high-known {the step at 21 us and the 50 us tail read 592.3 us} -body {
+    set figures [post recovery_en_high recovery_high]
+    list [near [dict get $figures recovery_en_high_us] 592.27 0.5] [dict exists $figures unsettled] \
+        [dict get $figures pin_end_v]
+} -result {1 0 0.74}
+
+test high-negative {an output of the wrong sign has not settled and reads the run length} -body {
+    set figures [post recovery_en_high recovery_high_negative]
+    list [dict get $figures unsettled] [dict get $figures recovery_en_high_us]
+} -result {1 1479}
+
+test high-falling {an input that falls instead of rising fails} -body {
+    post recovery_en_high recovery_high_falling
+} -returnCodes error -match glob -result {*not above 0*}
+
+test high-missing {a missing data file fails} -body {
+    post recovery_en_high no_such_case
+} -returnCodes error -match glob -result {*missing data file*}
+
+test high-garbled {a garbled number fails} -body {
+    post recovery_en_high recovery_garbled
+} -returnCodes error -match glob -result {*not a number: 2.3O58e-08*}
+
+puts "EN pulse"
+
+# EN low from 110.5 us to 114.5 us, output 23.8 nA (1 - exp(-(t - 180 us) / 30 us)):
+# 180 us + 30 us ln(23.8 / 2.47) - 114.5 us = 133.46 us; READY at 364.5 us, restart ends at 159.5 us
+test pulse-known {the pulse case reads 133.5 us, READY after 250 us and restart after 45 us} -body {
+    set figures [post recovery_en_pulse recovery_pulse]
+    list [near [dict get $figures recovery_en_pulse_us] 133.46 0.5] [dict get $figures ready_us] \
+        [dict get $figures restart_us] [dict get $figures en_low_us] [dict get $figures ready_rises] \
+        [dict exists $figures unsettled] [dict get $figures iin_at_restart_v] \
+        [dict get $figures iin_first_restart_v]
+} -result {1 250 45 4 1 0 0.74 0.3}
+
+test pulse-negative {an output of the wrong sign has not settled and reads the run length} -body {
+    set figures [post recovery_en_pulse recovery_pulse_negative]
+    list [dict get $figures unsettled] [dict get $figures recovery_en_pulse_us]
+} -result {1 485.5}
+
+test pulse-early {an EN pulse before the input step fails} -body {
+    post recovery_en_pulse recovery_pulse_early
+} -returnCodes error -match glob -result {*EN never falls after the input step*}
+
+test pulse-ready-stuck {READY that never rises after the pulse fails} -body {
+    post recovery_en_pulse recovery_pulse_ready_stuck
+} -returnCodes error -match glob -result {*READY never rises*}
+
+test pulse-missing {a missing data file fails} -body {
+    post recovery_en_pulse no_such_case
+} -returnCodes error -match glob -result {*missing data file*}
+
+test pulse-no-supply {a run without SIGNOFF_VDD fails} -body {
+    exec env -u SIGNOFF_VDD tclsh [file join $root scripts bench_post.tcl] recovery_en_pulse \
+        [file join $cases recovery_pulse]
+} -returnCodes error -match glob -result {*SIGNOFF_VDD is not set*}
+
+cleanupTests

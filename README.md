@@ -66,7 +66,9 @@ plots from a sign-off run (datasheet, section Plots), and `make crossings` runs 
 once at the crossing corners, outside CI (doc/crossings.rst). `make model_sweep RUN=folder`
 runs the model from 100 pA to 10 uA at each corner's parameters from a sign-off run and
 records it in doc/model_sweep.csv, and `make results SIGNOFF_RUNS=folder LABEL=...` writes the
-datasheet's tables from the runs' own tables.
+datasheet's tables from the runs' own tables. `make recovery` runs the whole-IP recovery from
+an out-of-range input by an EN pulse at tt, ss_cold and ff_hot, also outside CI (datasheet,
+section Input out of range).
 
 ## Pins
 
