@@ -163,6 +163,18 @@ proc leakage {folder} {
     figure leak_total_na [expr {$total * 1e9}]
 }
 
+# time in us from start until IOUT last enters the band around the DC reference's final value;
+# an output that never settles reads the run's length and says why
+proc settle_after {wave start} {
+    set final [lindex [dict get $wave reference] end]
+    set result [measure::settle_time [dict get $wave time] [dict get $wave iout] $start $::band final $final]
+    if {![dict get $result settled]} {
+        puts "output has not settled: [dict get $result reason]"
+    }
+    puts [format "final value from the DC reference: %.3f nA" [expr {$final * 1e9}]]
+    return [expr {[dict get $result time] * 1e6}]
+}
+
 # settling and READY of a wake-up or a supply ramp
 proc settle {folder} {
     set vdd [supply]
@@ -172,13 +184,7 @@ proc settle {folder} {
     if {$start eq ""} {
         error "the control input never crosses [expr {$vdd / 2}] V"
     }
-    set final [lindex [dict get $wave reference] end]
-    set result [measure::settle_time $times [dict get $wave iout] $start $::band final $final]
-    if {![dict get $result settled]} {
-        puts "output has not settled: [dict get $result reason]"
-    }
-    puts [format "final value from the DC reference: %.3f nA" [expr {$final * 1e9}]]
-    set settle [expr {[dict get $result time] * 1e6}]
+    set settle [settle_after $wave $start]
     figure settle_us $settle
     set ready [measure::crossing $times [dict get $wave ready] [expr {$vdd / 2}] rise $start]
     set rises [measure::count_crossings $times [dict get $wave ready] [expr {$vdd / 2}] rise]
@@ -233,13 +239,7 @@ proc recovery_en_high {folder} {
     set wave [waveform $folder {iout reference input iin}]
     set times [dict get $wave time]
     set step [input_step $times [dict get $wave input]]
-    set final [lindex [dict get $wave reference] end]
-    set result [measure::settle_time $times [dict get $wave iout] $step $::band final $final]
-    if {![dict get $result settled]} {
-        puts "output has not settled: [dict get $result reason]"
-    }
-    puts [format "final value from the DC reference: %.3f nA" [expr {$final * 1e9}]]
-    figure recovery_en_high_us [expr {[dict get $result time] * 1e6}]
+    figure recovery_en_high_us [settle_after $wave $step]
     figure pin_step_v [lindex [samples_from $times [dict get $wave iin] $step] 0]
     figure pin_end_v [lindex [dict get $wave iin] end]
 }
@@ -266,13 +266,7 @@ proc recovery_en_pulse {folder} {
     figure en_low_us [expr {($high - $low) * 1e6}]
     figure pin_step_v [lindex [samples_from $times [dict get $wave iin] $step] 0]
 
-    set final [lindex [dict get $wave reference] end]
-    set result [measure::settle_time $times [dict get $wave iout] $high $::band final $final]
-    if {![dict get $result settled]} {
-        puts "output has not settled: [dict get $result reason]"
-    }
-    puts [format "final value from the DC reference: %.3f nA" [expr {$final * 1e9}]]
-    set settle [expr {[dict get $result time] * 1e6}]
+    set settle [settle_after $wave $high]
     figure recovery_en_pulse_us $settle
 
     # READY after the pulse
