@@ -213,3 +213,23 @@ Model grid read from its own label
    Iref = ...", which the reader of the "grid Ix Iref Iout" lines took for a garbled point
    and stopped on (model bench in a copy with the missing_output_unit fault). The heading
    now reads "sweeping the multiplier around Iref".
+
+Sign-off time
+-------------
+
+Whole-IP transients longer than the CI budget, three attempts
+   The CI run is meant to finish within 30 minutes on 8 cores, but one whole-IP transient
+   alone takes about that long: startup_3n at ff_hot took 1796 s on one core (signoff sim of
+   startup_3n at ff_hot, commit 7ca6f37's tree, with one other run beside it). Its 1.011 ms
+   run holds 40439 time points: 9975 in the first 50 us of the supply ramp, then about 310
+   in each clock period, most of them the breakpoints of the 20-step clock edges that keep
+   the kit's flip-flops in their right states (Flip-flops in the transient runs). ngspice's
+   accounting of the first 100 us of that deck (run by hand with rusage, one thread) reads
+   368508 iterations for 13145 accepted and 3498 rejected points, 22 to 28 Newton
+   iterations a point, with 70% of the time in loading the BSIM4 devices. Attempts: the KLU
+   solver took about 8% off; a maximum step of 1 us in place of the 100 ns print step
+   changed neither the time (1852 s beside the baseline's 1796 s) nor a figure by more than
+   0.2 us; Gear integration cut the iterations of the first 100 us by 9% (334556). None brings
+   the run near half its time, so the CI run stays above 30 minutes; its time is given in
+   the README. Looser tolerances were not taken, since reltol 1e-3 let the flip-flops flip.
+
