@@ -12,7 +12,7 @@ SEQ := build/seq/wake_seq.spice
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup build netlists seq transfer sim seq_sim seq_flow model_sweep results test check signoff clean plots blocks layout layout_plot crossings recovery
+.PHONY: all setup build netlists seq transfer sim seq_sim seq_flow model_sweep results test check signoff clean plots blocks layout layout_plot crossings range
 
 all: build
 
@@ -158,12 +158,11 @@ crossings: build
 	signoff sim build/crossings/whole.toml $(WHOLE_BENCHES) --corner ff_hot_lv,ss_cold_hv,ss_rlow,ff_rhigh \
 	  --out build/crossings/run | tee build/crossings/run.log
 
-# whole-IP recovery by an EN pulse at the sign-off corners, outside CI (about 10 minutes, one core a corner)
-RECOVERY_CORNERS ?= tt,ss_cold,ff_hot
-recovery: build
-	@mkdir -p build/recovery
-	@cp $(CONFIG) build/recovery/recovery.toml
-	@printf '\n[[bench]]\nname = "recovery_en_pulse"\ndeck = "benches/recovery_en_pulse.sp"\npost = "tclsh scripts/bench_post.tcl recovery_en_pulse"\nminutes = 90\n' \
-	  >> build/recovery/recovery.toml
-	signoff sim build/recovery/recovery.toml recovery_en_pulse --corner $(RECOVERY_CORNERS) \
-	  --out build/recovery/run | tee build/recovery/run.log
+# Out-of-range input at the sign-off corners, outside CI, since no row of the specification
+# judges them: the DC points (range), the recovery with EN held high (la_analog) and the
+# whole-IP recovery by an EN pulse, about 12 minutes with one core a run
+RANGE_CORNERS ?= tt,ss_cold,ff_hot
+range: build
+	@mkdir -p build/range
+	signoff sim $(CONFIG) range recovery_en_high recovery_en_pulse --corner $(RANGE_CORNERS) \
+	  --out build/range/run | tee build/range/run.log

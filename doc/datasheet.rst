@@ -178,8 +178,9 @@ When EN rises the sequence at ss_cold, 1.6 V and 0 C with 3 nA in is:
      - restart ends on the fourth clock edge after the reset release
    * - 13 us to 15 us after restart ends
      - la_out's output gate opens (IOUT is 0 until then)
-   * - 134 us to 157 us
-     - IOUT within 2.47 nA of its final value at 3 nA (wakeup at tt, ss_cold, ff_hot)
+   * - 133.5 us to 156.3 us
+     - IOUT within 2.47 nA of its final value at 3 nA (wakeup bench at tt, ss_cold and
+       ff_hot in the CI run of the results)
    * - 242 us to 270 us
      - READY rises on the clock edge after WAKE edges (WAKE = 24)
 
@@ -249,8 +250,64 @@ model with the corner that your chip simulation runs at:
       .EN(en), .CLK(clk), .WAKE(wake), .READY(ready)
     );
 
-Its parameters at the sign-off corners are in the results (the model bench prints each as
-``param_*``), and the model's defaults are round values near tt. The bench then runs the model
+The model bench prints each parameter as ``param_*``. At the sign-off corners, in the CI run
+of the results (model bench, fitted on the schematics with la_core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - IrefNa
+     - 13.53
+     - 11.36
+     - 17.10
+   * - SlopeRatio
+     - 1.0003
+     - 1.0058
+     - 0.9923
+   * - OffsetNa
+     - -0.897
+     - -1.072
+     - -0.592
+   * - IxMaxNa
+     - 182.0
+     - 111.0
+     - 327.3
+   * - BiasCopy
+     - 1.0010
+     - 0.9993
+     - 1.0021
+   * - MulGain
+     - 0.9979
+     - 1.0063
+     - 0.9897
+   * - MulExponent
+     - 1.0016
+     - 0.9898
+     - 1.0153
+   * - Mirror
+     - 1.0004
+     - 1.0000
+     - 1.0007
+   * - OutMaxNa
+     - 2998
+     - 1701
+     - 3001
+   * - Tau3nUs, Tau30nUs, Tau300nUs
+     - 39.2, 8.30, 4.18
+     - 26.1, 9.66, 10.4
+     - 47.9, 7.69, 4.15
+   * - ResetUs, ReleaseUs
+     - 4.84, 13.47
+     - 5.89, 13.29
+     - 4.40, 12.76
+
+At ss_cold the input stage clips Ix at about 111 nA, so IOUT stops near 144 nA from about
+1 uA, as the range bench reads on the transistors. The model's defaults are round values
+near tt. The bench then runs the model
 over the transfer sweep and compares it with the transistor transfer of la_analog at the same
 corner (model_agreement). It also runs the model from 300 pA to 1 uA at 0 C and 70 C for the
 stretch row conformance_wide, and prints the same range on the transistors
@@ -264,6 +321,13 @@ enters a band of 10% of its step, which at 3 nA is the band of the wake-up row.
 ``make model_sweep RUN=folder`` runs the model from 100 pA to 10 uA at each corner's
 parameters from a model bench run folder, and records the transfer and its error in
 doc/model_sweep.csv with the date and command, with the plot doc/plots/model_sweep.png.
+
+.. image:: plots/model_sweep.png
+
+The model's IOUT from 100 pA to 10 uA at the parameters of each sign-off corner (solid) with
+the ideal law dashed, and its error in % of 123.4 nA dotted on the right axis (model only, from
+the model bench of the CI run of the results). Below about 1 nA the output is 0; above 1 uA
+at ss_cold it stops at the input stage's clip.
 
 Sequencer layout
 ----------------
@@ -295,7 +359,10 @@ range").
 Plots
 -----
 
-Each plot is drawn by ``make plots`` from the files of one sign-off run, and has a caption
+The plots below were drawn by ``make plots`` and ``make model_sweep`` from the CI run of
+the results (run folder /tmp/ci/main/build/signoff/logamp of its clean clone), except the
+layout, which ``make layout_plot`` draws from the layout that the build writes. Each plot is
+drawn from the files of one sign-off run, and has a caption
 file next to it in doc/plots (its name with ``.txt``), which names the run folder, the bench,
 each corner with its conditions, and whether each cell was simulated from its schematic, from
 its extracted layout or as the model.

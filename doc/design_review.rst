@@ -205,7 +205,8 @@ its fix and the run that now covers it.
      - Out-of-range inputs: the pin collapses at zero input and recovers slowly.
      - Not repaired. The datasheet gives the figures and the EN pulse that recovers the
        macro (section Input out of range); no pin clamp was added.
-     - range and recovery_en_high at every corner in CI; recovery_en_pulse by make recovery
+     - range, recovery_en_high and recovery_en_pulse at tt, ss_cold and ff_hot by make range,
+       outside CI, as no row judges them
 
 Planted faults
 --------------

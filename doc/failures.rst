@@ -220,7 +220,7 @@ Sign-off time
 Whole-IP transients longer than the CI budget, three attempts
    The CI run is meant to finish within 30 minutes on 8 cores, but one whole-IP transient
    alone takes about that long: startup_3n at ff_hot took 1796 s on one core (signoff sim of
-   startup_3n at ff_hot, commit 7ca6f37's tree, with one other run beside it). Its 1.011 ms
+   startup_3n at ff_hot, the tree of commit 7ca6f37, with other runs beside it). Its 1.011 ms
    run holds 40439 time points: 9975 in the first 50 us of the supply ramp, then about 310
    in each clock period, most of them the breakpoints of the 20-step clock edges that keep
    the kit's flip-flops in their right states (Flip-flops in the transient runs). ngspice's

@@ -1,5 +1,7 @@
 # Figures of chosen rows at each corner, for the datasheet
 
+package require csv
+
 lassign $argv values out label
 set rows [lrange $argv 3 end]
 if {[llength $rows] == 0 || ![file exists $values]} {
@@ -17,17 +19,28 @@ if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     exit 1
 }
 set table {}
+set units {}
 foreach line [lrange $lines 1 end] {
     if {[string trim $line] eq ""} continue
-    set fields [split $line ,]
+    set fields [csv::split $line]
     if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
         puts stderr "error: unparsed line in $values: $line"
         exit 1
     }
     lassign $fields row where value unit
-    if {![dict exists $table $row $where]} {
-        dict set table $row $where "$value $unit"
+    dict lappend table [list $row $where] $value
+    dict set units $row $unit
+}
+
+# one item reads as its figure, several (loops, sweep points) as their range
+proc cell {values unit} {
+    set sorted [lsort -real $values]
+    set low [format %.4g [lindex $sorted 0]]
+    set high [format %.4g [lindex $sorted end]]
+    if {$low eq $high} {
+        return "$low $unit"
     }
+    return "$low to $high $unit"
 }
 
 # write one line a row, every corner filled
@@ -39,11 +52,11 @@ puts $handle "   * - Row\n     - [join $corners "\n     - "]"
 foreach row $rows {
     set cells {}
     foreach corner $corners {
-        if {![dict exists $table $row $corner]} {
+        if {![dict exists $table [list $row $corner]]} {
             puts stderr "error: $values has no $row at $corner"
             exit 1
         }
-        lappend cells [dict get $table $row $corner]
+        lappend cells [cell [dict get $table [list $row $corner]] [dict get $units $row]]
     }
     puts $handle "   * - $row\n     - [join $cells "\n     - "]"
 }

@@ -220,6 +220,7 @@ proc plots::write_caption {out name lines} {
     set path [file join $out $name.txt]
     set handle [open $path w]
     puts $handle [join $lines \n]
+    puts $handle "Generated with $name.png by scripts/plots.tcl (make plots)."
     close $handle
 }
 

@@ -34,7 +34,9 @@ if {![string match "| Row | Limit | Worst | Unit | Where |*" [lindex $lines 0]]}
 set entries {}
 foreach line [lrange $lines 2 end] {
     if {[string trim $line] eq ""} continue
-    set fields [lmap field [split [string trim $line |] |] {string trim $field}]
+    # a pipe inside a cell is escaped as \| in signoff's table
+    set cells [split [string trim [string map [list "\\|" \x02] $line] |] |]
+    set fields [lmap field $cells {string map [list \x02 |] [string trim $field]}]
     if {[llength $fields] != 8} {
         puts stderr "error: unparsed line in $table: $line"
         exit 1
@@ -45,7 +47,8 @@ foreach line [lrange $lines 2 end] {
         exit 1
     }
     lassign [dict get $rows $about] name bench
-    lappend entries [list $name $about $limit "$worst $unit" $where $bench $status]
+    # escaped again for reStructuredText, where |...| is a substitution
+    lappend entries [list $name [string map [list | "\\|"] $about] $limit "$worst $unit" $where $bench $status]
 }
 if {[llength $entries] == 0} {
     puts stderr "error: $table holds no rows"

@@ -24,6 +24,11 @@ test table-rows {each row gets its name, worst value with unit, corner and bench
         [regexp {\* - conformance_wide\n.*\n     - 7.779 dB\n     - ff_hot temp=70\n     - model\n     - missed on the schematic \(stretch\)} $text]
 } -result {1 1}
 
+test table-escaped-pipe {a cell with escaped pipes is one cell, and stays escaped for reStructuredText} -body {
+    set text [run_table [file join $cases results_table.md]]
+    regexp {\* - muldiv_ratio_worst\n     - Worst \\\|Iout / \(Ib4 Ix / Iref\) - 1\\\| over [^\n]*\n     - at most 2\n     - 3.6138 %\n     - ff_hot\n} $text
+} -result 1
+
 test table-garbled {a short table line is an error} -body {
     run_table [file join $cases results_garbled.md]
 } -returnCodes error -match glob -result {*unparsed line*}
@@ -40,6 +45,18 @@ test corners-known {each corner's figure lands in its own column} -body {
     set text [read $handle]
     close $handle
     regexp {\* - model_agreement\n     - 0.7754 %\n     - 0.8745 %\n     - 0.8537 %} $text
+} -result 1
+
+test corners-quoted {a quoted place with a comma is one field} -body {
+    exec tclsh $corner_script [file join $cases corner_values.csv] $out case model_agreement
+} -result "wrote $out with 1 rows"
+
+test corners-range {several items at a corner read as their range, whatever their order} -body {
+    exec tclsh $corner_script [file join $cases corner_values.csv] $out case stability
+    set handle [open $out]
+    set text [read $handle]
+    close $handle
+    regexp {\* - stability\n     - 65.67 to 84.93 deg\n     - 61.2 to 90.1 deg\n     - 88 deg\n} $text
 } -result 1
 
 test corners-missing {a row without every corner is an error} -body {

@@ -66,9 +66,9 @@ plots from a sign-off run (datasheet, section Plots), and `make crossings` runs 
 once at the crossing corners, outside CI (doc/crossings.rst). `make model_sweep RUN=folder`
 runs the model from 100 pA to 10 uA at each corner's parameters from a sign-off run and
 records it in doc/model_sweep.csv, and `make results SIGNOFF_RUNS=folder LABEL=...` writes the
-datasheet's tables from the runs' own tables. `make recovery` runs the whole-IP recovery from
-an out-of-range input by an EN pulse at tt, ss_cold and ff_hot, also outside CI (datasheet,
-section Input out of range).
+datasheet's tables from the runs' own tables. `make range` runs the out-of-range benches at tt, ss_cold
+and ff_hot (DC points, recovery with EN held high and recovery by an EN pulse), outside CI,
+since no row of the specification judges them (datasheet, section Input out of range).
 
 ## Pins
 
@@ -86,7 +86,39 @@ section Input out of range).
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below are from the clean-clone CI run of commit 53fac72 (`.ci/run` with an empty
+HOME, started 2026-12-23 23:26 UTC), on the schematics of the leaves with la_core simulated
+from its extracted layout, except where a row names the model. The datasheet
+(doc/datasheet.rst) holds every row with its bench and corner.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| conformance, 3 nA to 300 nA | at most 1.5 dB | 0.459 dB | ff_hot |
+| function, whole IP at 3, 30 and 300 nA | at most 10% of 123.4 nA | 2.21% | ss_cold |
+| function_tt, whole-IP slope | 47.3 to 52.3 nA/dec | 50.18 nA/dec | tt |
+| slope_tempco, 0 C and 70 C against 27 C | at most 3% | 0.98% | ss_cold |
+| intercept_spread, mean +- 3 sigma of 30 samples | -4 dB to 4 dB | -0.66 dB to 2.02 dB | tt |
+| slope_spread, mean +- 3 sigma of 30 samples | 47.3 to 52.3 nA/dec | 45.7 to 54.9 nA/dec, **not met** | tt |
+| power at 30 nA | at most 4 uW | 1.14 uW | tt |
+| pd_current, supply current with EN low | at most 20 nA | 2.06 nA | ff_hot |
+| wakeup, EN to output within 2.47 nA at 3 nA | at most 200 us | 135.8 us | ss_cold |
+| startup, supply ramp at 30 nA | at most 200 us | 104.8 us | ff_hot |
+| stability, phase margin of every loop | at least 45 deg | 65.7 deg (48.3 deg at the crossing ff_hot_lv) | tt |
+| model_agreement, model against transistors | at most 3% of 123.4 nA | 0.87% | ss_cold (model) |
+| conformance_wide, 300 pA to 1 uA (stretch, gates nothing) | at most 1.5 dB | 7.78 dB, not met | ff_hot, 70 C (model) |
+| muldiv_ratio_worst, multiplier over its grid | at most 2% | 3.61% (3.73% at ff_hot_lv), **not met** | ff_hot |
+| seq_bench and seq_reset | 0 failures, 0 unknown outputs | 0 and 0 | RTL and model in Icarus |
+| seq_setup_slack, seq_hold_slack, seq_route | at least 0 ns, 0 violations | 7996.87 ns, 0.13 ns, 0 | OpenROAD, slow and fast |
+
+The three rows marked not met stand in signoff/pending with their analysis and three recorded
+attempts in doc/failures.rst, so `signoff run` ends in SIGNOFF OPEN for logamp and crossings
+and SIGNOFF PASS for core. The drawn core passes DRC and LVS (core.toml).
+
+That CI run took 3231 s (53.9 minutes) on 8 cores with 13016 s of user CPU time, so it misses
+the 30 minutes that it should take: one whole-IP supply-ramp transient at ff_hot takes about
+30 minutes on its own core (doc/failures.rst, Sign-off time). Within it the model bench took
+333 s of CPU time over its nine runs (three corners, each at its own temperature and at 0 C
+and 70 C, about 37 s each), seq_sim 0.33 s, and seq_flow 79.7 s (71.1 s wall).
 
 ## Files
 
