@@ -2,8 +2,13 @@ The input stage can only sink the pin's current into its log device. When the in
 below 3 nA, the loop turns the log device off and the IIN pin falls to where the leakage on
 the pin balances. Above 300 nA the pin rises steeply and IOUT passes its 130 nA range, and at
 ss_cold the pin rises above VDD from 1 uA, so a source that must drive more than 300 nA needs
-the compliance that the table gives. No clamp holds the pin at zero input; the recovery
-figures below and the EN pulse that shortens it are the macro's behaviour as built.
+the compliance that the table gives. No clamp holds the pin at zero input, and the
+recovery figures below and the EN pulse that shortens the recovery are the macro's behaviour
+as built. A clamp at a fixed level would have to sit below the lowest pin level in range
+(0.59 V at ff_hot at 3 nA, iin_pin_low_v of the transfer bench) so that it never feeds the
+pin while the input is in range. At ss_cold, where the pin sits at 0.85 V at 3 nA and falls
+to 0.22 V at zero input, such a clamp would still leave 0.26 V of the 0.64 V recharge to the
+input current. A clamp that follows the stage's own level was not designed.
 
 The range bench solves the operating point of la_analog (schematic, la_core extracted) with
 the bench's source and load at 0, 300 pA, 1 uA and 3 uA, and reaches the 1 uA point also by
