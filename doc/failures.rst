@@ -217,7 +217,7 @@ Model grid read from its own label
 Sign-off time
 -------------
 
-Whole-IP transients longer than the CI budget, three attempts
+Whole-IP transients longer than the CI budget, four attempts
    The CI run is meant to finish within 30 minutes on 8 cores, but one whole-IP transient
    alone takes about that long: startup_3n at ff_hot took 1796 s on one core (signoff sim of
    startup_3n at ff_hot, the tree of commit 7ca6f37, with other runs beside it). Its 1.011 ms
@@ -229,7 +229,13 @@ Whole-IP transients longer than the CI budget, three attempts
    iterations a point, with 70% of the time in loading the BSIM4 devices. Attempts: the KLU
    solver took about 8% off; a maximum step of 1 us in place of the 100 ns print step
    changed neither the time (1852 s beside the baseline's 1796 s) nor a figure by more than
-   0.2 us; Gear integration cut the iterations of the first 100 us by 9% (334556). None brings
-   the run near half its time, so the CI run stays above 30 minutes; its time is given in
-   the README. Looser tolerances were not taken, since reltol 1e-3 let the flip-flops flip.
+   0.2 us; Gear integration cut the iterations of the first 100 us by 9% (334556). A fourth
+   attempt built each clock edge from 5 steps of 2 ns in place of 20 of 0.5 ns: the first
+   100 us of the profiled deck took 4817 accepted points in place of 13145, but in the wakeup
+   bench at ff_hot READY rose at 195 us in place of 245 us, five cycles early, as the counter
+   ran fast again (signoff sim of wakeup and startup_3n at the three corners on a copy with
+   that clock, stopped before startup_3n at ff_hot had finished; the runs at tt and ss_cold
+   kept their READY and settling times). None of the four brings the run near half its
+   time without the flip-flop errors, so the CI run stays above 30 minutes; its time is given
+   in the README. Looser tolerances were not taken, since reltol 1e-3 let the flip-flops flip.
 
