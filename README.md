@@ -119,7 +119,7 @@ the 30 minutes that it should take: one whole-IP supply-ramp transient at ff_hot
 30 minutes on its own core (doc/failures.rst, Sign-off time). Within it the model bench took
 333 s of CPU time over its nine runs (three corners, each at its own temperature and at 0 C
 and 70 C, about 37 s each), seq_sim 0.33 s, and seq_flow 79.7 s (71.1 s wall). A second
-clean-clone CI run, of commit a9320b3 (the last commit that changes more than doc/), passed
+clean-clone CI run, of commit a9320b3 (later commits change only doc/ and this README), passed
 with the same results table; it took 3690 s because other simulations shared the machine.
 
 ## Files
