@@ -1,31 +1,7 @@
 # Parameter extraction for the real-number model
 
+# The line fits use measure::line_fit from scripts/measure.tcl, which the caller sources.
 namespace eval fit {}
-
-# Least-squares line y = offset + slope x; returns {offset slope}
-proc fit::line {xs ys} {
-    set count [llength $xs]
-    if {$count < 2 || $count != [llength $ys]} {
-        error "line fit needs at least 2 matching points, got $count and [llength $ys]"
-    }
-    set mean_x 0.0
-    set mean_y 0.0
-    foreach x $xs y $ys {
-        set mean_x [expr {$mean_x + $x / $count}]
-        set mean_y [expr {$mean_y + $y / $count}]
-    }
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    if {$sxx == 0} {
-        error "line fit needs more than one distinct point"
-    }
-    set slope [expr {$sxy / $sxx}]
-    return [list [expr {$mean_y - $slope * $mean_x}] $slope]
-}
 
 # Stage law Ix = ratio (Iref / ln 2) ln(Iin / Ib2) + offset, from Ix at several inputs
 # Returns a dict: slope (A per e-fold), ratio (against the reference stage) and offset (A).
@@ -40,7 +16,7 @@ proc fit::stage {inputs currents reference bias} {
         }
         lappend xs [expr {log($input / $bias)}]
     }
-    lassign [line $xs $currents] offset slope
+    lassign [measure::line_fit $xs $currents] offset slope
     if {$slope <= 0} {
         error "stage current does not rise with the input (slope $slope)"
     }
@@ -59,7 +35,7 @@ proc fit::multiplier {ixs irefs outputs bias} {
         lappend xs [expr {log($ix / $iref)}]
         lappend ys [expr {log($output / $bias)}]
     }
-    lassign [line $xs $ys] offset exponent
+    lassign [measure::line_fit $xs $ys] offset exponent
     return [dict create gain [expr {exp($offset)}] exponent $exponent]
 }
 

@@ -1,7 +1,7 @@
 # Measurement procedures for the benches
 
 namespace eval measure {
-    namespace export read_table log_fit settle_time window_mean pm_from_loop error_fs excess
+    namespace export read_table line_fit log_fit settle_time window_mean pm_from_loop error_fs excess
 }
 
 # Read a whitespace table of numbers, one row a line; fail on anything else
@@ -39,6 +39,34 @@ proc measure::read_table {path columns} {
     return $rows
 }
 
+# Least-squares line y = offset + slope x; returns {offset slope}
+proc measure::line_fit {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "line fit needs at least 2 matching points, got $count and [llength $ys]"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach x $xs y $ys {
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set dx [expr {$x - $mean_x}]
+        set sxx [expr {$sxx + $dx * $dx}]
+        set sxy [expr {$sxy + $dx * ($y - $mean_y)}]
+    }
+    if {$sxx == 0} {
+        error "line fit needs more than one distinct point"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list [expr {$mean_y - $slope * $mean_x}] $slope]
+}
+
 # Fit Iout = a + b log10(Iin) by least squares
 # Returns a dict: slope (unit of Iout per decade), intercept_db (20 log10 of I0 / unit_in),
 # conformance_db (worst |Iout - fit| / b in dB of input) and worst_input.
@@ -47,32 +75,20 @@ proc measure::log_fit {inputs outputs {unit_in 1e-9}} {
     if {$count < 3 || $count != [llength $outputs]} {
         error "log fit needs at least 3 matching points, got $count and [llength $outputs]"
     }
-    set sum_x 0.0
-    set sum_y 0.0
-    foreach input $inputs output $outputs {
+    set xs {}
+    foreach input $inputs {
         if {$input <= 0} {
             error "log fit input must be positive, got $input"
         }
-        set sum_x [expr {$sum_x + log10($input)}]
-        set sum_y [expr {$sum_y + $output}]
+        lappend xs [expr {log10($input)}]
     }
-    set mean_x [expr {$sum_x / $count}]
-    set mean_y [expr {$sum_y / $count}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach input $inputs output $outputs {
-        set dx [expr {log10($input) - $mean_x}]
-        set sxx [expr {$sxx + $dx * $dx}]
-        set sxy [expr {$sxy + $dx * ($output - $mean_y)}]
-    }
-    if {$sxx == 0} {
+    if {[llength [lsort -unique -real $xs]] < 2} {
         error "log fit needs more than one input value"
     }
-    set slope [expr {$sxy / $sxx}]
+    lassign [line_fit $xs $outputs] offset slope
     if {$slope <= 0} {
         error "log fit slope is not positive ($slope): the output does not rise with the input"
     }
-    set offset [expr {$mean_y - $slope * $mean_x}]
     set zero [expr {pow(10.0, -$offset / $slope)}]
     set worst 0.0
     set worst_input [lindex $inputs 0]
