@@ -327,6 +327,8 @@ proc plots::main {run model_run out} {
     # draw the transfer at the three corners against the ideal law
     set script {}
     set series {}
+    # the input axis of the transfer and error plots, 3 nA to 300 nA
+    set input_axis "set logscale x\nset xrange \[3:300\]\nset xtics (3, 10, 30, 100, 300)\nset xlabel 'IIN (nA)'\n"
     foreach corner $corners {
         append script [datablock $corner [zip \
             [lmap value [dict get $curve($corner) inputs] {expr {$value * 1e9}}] \
@@ -337,11 +339,7 @@ proc plots::main {run model_run out} {
     lappend series "15 * log(x) / log(2) with lines dashtype 2 lc rgb 'black'\
         title '15 nA x log2(Iin / 1 nA)'"
     append script [footer "$run, transfer bench, [brief $transfer_cells]"]
-    append script "set logscale x
-set xrange \[3:300\]
-set xtics (3, 10, 30, 100, 300)
-set xlabel 'IIN (nA)'
-set ylabel 'IOUT (nA)'
+    append script $input_axis "set ylabel 'IOUT (nA)'
 set key top left
 set grid
 set title 'Transfer at tt, ss_cold and ff_hot'
@@ -370,11 +368,7 @@ plot [join $series {, }]
             lc rgb '[dict get $colours $corner]' title '$corner model'"
     }
     append script [footer "$run, transfer bench, [brief $transfer_cells], model from $model_run" 7]
-    append script "set logscale x
-set xrange \[3:300\]
-set xtics (3, 10, 30, 100, 300)
-set xlabel 'IIN (nA)'
-set ylabel 'IOUT - ideal (% of 123.4 nA)'
+    append script $input_axis "set ylabel 'IOUT - ideal (% of 123.4 nA)'
 set key at screen 0.5, screen 0.105 center center horizontal maxrows 2
 set grid
 set title 'Error against 15 nA x log2(Iin / 1 nA)'
