@@ -50,25 +50,16 @@ module logamp #(
   // sequencer rail and its reset follow EN through la_pwr
   assign powered = (EN === 1'b1) && (VDD > 1.45);
 
-  // A falling edge at 1 ps resets the sequencer's flip-flops however the run starts, as
-  // la_pwr holds the reset low from power-up. An EN pulse shorter than the delay releases nothing.
-  initial begin
-    rst_n = 1'b1;
-    #0.001 rst_n = 1'b0;
-    forever begin
-      wait (powered === 1'b1);
-      fork
-        #(ResetUs * 1000.0);
-        wait (powered !== 1'b1);
-      join_any
-      disable fork;
-      if (powered === 1'b1) begin
-        rst_n = 1'b1;
-        wait (powered !== 1'b1);
-      end
-      rst_n = 1'b0;
-    end
-  end
+  // la_pwr releases the sequencer's reset ResetUs after the rail is up; an EN pulse shorter
+  // than that releases nothing
+  logic reset_released;
+  on_delay #(.DelayUs(ResetUs)) reset_release (.on(powered), .q(reset_released));
+
+  // rst_n falls at 1 ps, so the sequencer's flip-flops are reset however the run starts, as
+  // la_pwr holds the reset low from power-up
+  logic started = 1'b0;
+  initial #0.001 started = 1'b1;
+  assign rst_n = started ? reset_released : 1'b1;
 
   wake_seq sequencer (
     .clk    (CLK),
@@ -83,22 +74,7 @@ module logamp #(
   assign READY = powered && rst_n && ready_seq;
 
   // switch IOUT on a fixed delay after restart falls
-  initial begin
-    released = 1'b0;
-    forever begin
-      wait (restart === 1'b0);
-      fork
-        #(ReleaseUs * 1000.0);
-        wait (restart !== 1'b0);
-      join_any
-      disable fork;
-      if (restart === 1'b0) begin
-        released = 1'b1;
-        wait (restart !== 1'b0);
-      end
-      released = 1'b0;
-    end
-  end
+  on_delay #(.DelayUs(ReleaseUs)) output_release (.on(restart === 1'b0), .q(released));
 
   // log stage, clipped at zero below the intercept and at the top of its range
   function automatic real stage_ix(real input_a, real bias_a);
@@ -140,3 +116,30 @@ module logamp #(
   end
 
 endmodule
+
+// q rises DelayUs after on rises and falls as soon as on falls, so a pulse of on shorter than
+// DelayUs leaves q low (la_pwr's reset release and la_out's output gate)
+module on_delay #(
+  parameter real DelayUs = 1.0
+) (
+  input  logic on,
+  output logic q
+);
+  initial begin
+    q = 1'b0;
+    forever begin
+      wait (on === 1'b1);
+      fork
+        #(DelayUs * 1000.0);
+        wait (on !== 1'b1);
+      join_any
+      disable fork;
+      if (on === 1'b1) begin
+        q = 1'b1;
+        wait (on !== 1'b1);
+      end
+      q = 1'b0;
+    end
+  end
+endmodule
+
