@@ -84,7 +84,8 @@ signoff: build
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "==== signoff run $$config"; cat build/signoff/$$name.log; \
-	done; exit $$status
+	done; \
+	echo "==== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 check: setup build test signoff
 
@@ -116,6 +117,9 @@ SIGNOFF_RUNS ?= build/signoff
 LABEL ?= the sign-off runs in $(SIGNOFF_RUNS)
 CORNER_ROWS := conformance slope_tempco function stability startup startup_bias startup_low_input \
   wakeup_ready_window wakeup_output_charge model_agreement muldiv_ratio_worst ref_drain_diff
+CROSSINGS := ff_hot_lv,ss_cold_hv,ss_rlow,ff_rhigh
+CROSSING_ROWS := conformance_crossing slope_crossing error_crossing slope_tempco_crossing stability_crossing \
+  muldiv_ratio_worst ref_drain_diff
 results:
 	tclsh scripts/results_table.tcl $(SIGNOFF_RUNS)/logamp/spec/table.md doc/results_logamp.rst "$(LABEL)" \
 	  signoff/logamp.limits.toml signoff/logamp.toml
@@ -124,6 +128,8 @@ results:
 	tclsh scripts/results_table.tcl $(SIGNOFF_RUNS)/core/spec/table.md doc/results_core.rst "$(LABEL)" signoff/core.toml
 	tclsh scripts/results_table.tcl $(SIGNOFF_RUNS)/crossings/spec/table.md doc/results_crossings.rst "$(LABEL)" \
 	  signoff/crossings.toml
+	tclsh scripts/corner_table.tcl -corners $(CROSSINGS) $(SIGNOFF_RUNS)/crossings/spec/values.csv \
+	  doc/results_crossing_corners.rst "$(LABEL)" $(CROSSING_ROWS)
 
 # model from 100 pA to 10 uA at each corner's parameters, recorded for the datasheet
 model_sweep:

@@ -37,54 +37,12 @@ DC rows in CI
 -------------
 
 ``signoff/crossings.toml`` runs the short benches (transfer, tempco, stability, muldiv_dc,
-stage_dc) at the four crossings in every CI run, with the schematic of every leaf. The figures
-below are from the clean-clone CI run of 2026-12-23.
+stage_dc) at the four crossings in every CI run, with every leaf simulated from its schematic
+(la_core included). The table gives each row's figure at each crossing, or its range where a
+row has several items (the loops of stability); muldiv_ratio_worst is open at every crossing
+(signoff/pending).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - ff_hot_lv
-     - ss_cold_hv
-     - ss_rlow
-     - ff_rhigh
-   * - Log conformance
-     - at most 1.5 dB
-     - 0.460 dB
-     - 0.452 dB
-     - 0.472 dB
-     - 0.377 dB
-   * - Slope per decade
-     - 47.3 to 52.3 nA
-     - 51.03 nA
-     - 49.30 nA
-     - 51.41 nA
-     - 48.91 nA
-   * - Error against the ideal law
-     - at most 10 % of 123.4 nA
-     - 1.91 %
-     - 2.43 %
-     - 2.02 %
-     - 2.11 %
-   * - Slope change, 0 C and 70 C against 27 C
-     - at most 3 %
-     - 1.02 %
-     - 0.94 %
-     - 1.24 %
-     - 0.50 %
-   * - Worst phase margin
-     - at least 45 deg
-     - 48.3 deg
-     - 61.8 deg
-     - 59.4 deg
-     - 56.63 deg
-   * - Multiplier ratio, worst over the grid
-     - at most 2 %
-     - 3.73 % (open)
-     - 2.62 % (open)
-     - 3.20 % (open)
-     - 3.31 % (open)
+.. include:: results_crossing_corners.rst
 
 Whole-IP benches, once
 ----------------------

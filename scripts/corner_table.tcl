@@ -2,13 +2,18 @@
 
 package require csv
 
+# the sign-off corners unless -corners names others, comma-separated
+set corners {tt ss_cold ff_hot}
+if {[lindex $argv 0] eq "-corners"} {
+    set corners [split [lindex $argv 1] ,]
+    set argv [lrange $argv 2 end]
+}
 lassign $argv values out label
 set rows [lrange $argv 3 end]
-if {[llength $rows] == 0 || ![file exists $values]} {
-    puts stderr "usage: corner_table.tcl RUN/spec/values.csv OUT.rst LABEL ROW..."
+if {[llength $rows] == 0 || ![file exists $values] || [llength $corners] == 0} {
+    puts stderr "usage: corner_table.tcl ?-corners A,B,...? RUN/spec/values.csv OUT.rst LABEL ROW..."
     exit 2
 }
-set corners {tt ss_cold ff_hot}
 
 # read signoff's values, one figure a row and place
 set handle [open $values]

@@ -59,6 +59,14 @@ test corners-range {several items at a corner read as their range, whatever thei
     regexp {\* - stability\n     - 65.67 to 84.93 deg\n     - 61.2 to 90.1 deg\n     - 88 deg\n} $text
 } -result 1
 
+test corners-named {-corners puts the named corners in its columns, in its order} -body {
+    exec tclsh $corner_script -corners ff_hot,tt [file join $cases corner_values.csv] $out case model_agreement
+    set handle [open $out]
+    set text [read $handle]
+    close $handle
+    regexp {\* - Row\n     - ff_hot\n     - tt\n   \* - model_agreement\n     - 0.8537 %\n     - 0.7754 %\n} $text
+} -result 1
+
 test corners-missing {a row without every corner is an error} -body {
     exec tclsh $corner_script [file join $cases corner_values.csv] $out case conformance
 } -returnCodes error -match glob -result {*no conformance at ss_cold*}
