@@ -65,7 +65,7 @@ Pins
    * - IOUT
      - current into the pin
      - 0 to 130 nA, with the pin between 0.5 V and VDD - 0.2 V
-     - log-coded output; 0 while EN is low and until 13 us to 15 us after restart ends
+     - log-coded output; 0 while EN is low and until 12.8 us to 13.5 us after restart ends
    * - IB2
      - current into the pin
      - 1 nA
@@ -127,7 +127,11 @@ Operating conditions
 Results
 -------
 
-The table lists every row of the specification and the project's own rows, each with its
+Every table in this section comes from the clean-clone CI run of commit a658c03 (``.ci/run``
+with an empty HOME, started 2026-12-24 01:37 UTC), on the schematics with la_core extracted
+in signoff/logamp.toml, the extracted core alone in signoff/core.toml, and every leaf's
+schematic in signoff/crossings.toml. The table lists every row of the specification and the
+project's own rows, each with its
 limit, its worst figure over the corners that the row names and the corner where it lies. The
 status says whether the row was met and whether it was judged on the schematic with la_core
 extracted or on the model. Each bench prints the other corners as well.
@@ -176,7 +180,7 @@ When EN rises the sequence at ss_cold, 1.6 V and 0 C with 3 nA in is:
        about 1.45 V
    * - 25 us to 45 us
      - restart ends on the fourth clock edge after the reset release
-   * - 13 us to 15 us after restart ends
+   * - 12.8 us to 13.5 us after restart ends
      - la_out's output gate opens (IOUT is 0 until then)
    * - 133.5 us to 156.3 us
      - IOUT within 2.47 nA of its final value at 3 nA (wakeup bench at tt, ss_cold and
@@ -360,7 +364,7 @@ Plots
 -----
 
 The plots below were drawn by ``make plots`` and ``make model_sweep`` from the CI run of
-the results (run folder /tmp/ci/main/build/signoff/logamp of its clean clone), except the
+the results (run folder /tmp/ci/main/build/signoff/logamp of its clean clone of commit a658c03), except the
 layout, which ``make layout_plot`` draws from the layout that the build writes. Each plot is
 drawn from the files of one sign-off run, and has a caption
 file next to it in doc/plots (its name with ``.txt``), which names the run folder, the bench,

@@ -80,7 +80,7 @@ Findings on the plan
      - The model takes its clip at the bottom (Ix at 0 below the stage's intercept) and its
        tops (the input stage's and the output mirror's) from block benches at the corner.
      - model bench at each corner and at 0 C and 70 C, printing conformance_wide_db as the
-       model finds it (7.5 dB to 7.7 dB, stretch row) next to agreement_pct
+       model finds it (7.5 dB to 7.8 dB, stretch row) next to agreement_pct
    * - 9
      - A 10 GOhm shunt on the IB2 source shifts the intercept by up to 1.4 dB.
      - risks intercept spread
@@ -198,7 +198,7 @@ its fix and the run that now covers it.
      - At EN rising IOUT peaked at 2.1 uA (tt) and 4.15 uA (ff_hot), 2.4 pC to 2.9 pC above
        full scale.
      - A transmission gate in la_out holds IOUT at 0 until restart falls; since the multiplier
-       is now held off through restart as well, the gate opens 13 us to 15 us after restart
+       is now held off through restart as well, the gate opens 12.8 us to 13.5 us after restart
        falls (RC delay in la_out; model bench at each corner).
      - wakeup printing iout_peak_na and iout_excess_pc, row wakeup_output_charge
    * - 17
@@ -207,6 +207,13 @@ its fix and the run that now covers it.
        macro (section Input out of range); no pin clamp was added.
      - range, recovery_en_high and recovery_en_pulse at tt, ss_cold and ff_hot by make range,
        outside CI, as no row judges them
+   * - 18
+     - The CPU time of the longest run: a whole-IP supply-ramp transient at ff_hot takes about
+       30 minutes on one core (1796 s for startup_3n), so the CI run cannot finish within the
+       30 minutes that the specification aims at.
+     - Not repaired. Four attempts and their figures are in doc/failures.rst (Sign-off time);
+       the time stands open in signoff/pending as ci:time.
+     - the clean-clone CI run, whose time the README gives
 
 Planted faults
 --------------

@@ -214,6 +214,14 @@ Model grid read from its own label
    and stopped on (model bench in a copy with the missing_output_unit fault). The heading
    now reads "sweeping the multiplier around Iref".
 
+Datasheet tables read from signoff's own files
+   The first corner table of the datasheet took the first value that signoff's values.csv
+   listed for a row at a corner, so stability read 84.93 deg at tt where its worst loop reads
+   65.67 deg; it now prints the range of a row's items at each corner. The results table
+   stopped on a row whose text holds an escaped pipe (muldiv_ratio_worst), and the corner
+   table on a quoted place with a comma (the mismatch rows). Both were met on the CI run of
+   commit 53fac72 and each has a case in tests/results.test.
+
 Sign-off time
 -------------
 

@@ -26,7 +26,7 @@ Sign-off of the drawn cell
 --------------------------
 
 ``signoff run signoff/core.toml`` checks la_core alone at tt, ss_cold and ff_hot. The figures
-below are from that run in the clean-clone CI run of 2026-12-23 (extracted layout, parasitics
+below are from that run in the clean-clone CI run of commit a658c03 (extracted layout, parasitics
 "c").
 
 .. list-table::

@@ -76,7 +76,7 @@ since no row of the specification judges them (datasheet, section Input out of r
 |---|---|---|---|
 | VDD, VSS | supply | 1.6 V to 2.0 V | one supply for the analog blocks and the sequencer |
 | IIN | current into the pin | 3 nA to 300 nA | electrode current; the pin sits at 0.59 V to 1.14 V over the sign-off corners (transfer) |
-| IOUT | current into the pin | 0 to 130 nA, pin at 0.5 V to VDD - 0.2 V | log-coded output, 0 while powered down and until 13 us to 15 us after restart ends (model bench, la_out) |
+| IOUT | current into the pin | 0 to 130 nA, pin at 0.5 V to VDD - 0.2 V | log-coded output, 0 while powered down and until 12.8 us to 13.5 us after restart ends (ReleaseUs of the model bench in the CI run below, la_out on its schematic) |
 | IB2 | current into the pin | 1 nA | intercept bias |
 | IB4 | current into the pin | 15 nA | gain bias and the source of every internal bias |
 | EN | CMOS input | | 1 runs the IP, 0 powers it down |
@@ -86,8 +86,8 @@ since no row of the specification judges them (datasheet, section Input out of r
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 53fac72 (`.ci/run` with an empty
-HOME, started 2026-12-23 23:26 UTC), on the schematics of the leaves with la_core simulated
+The figures below are from the clean-clone CI run of commit a658c03 (`.ci/run` with an empty
+HOME, started 2026-12-24 01:37 UTC), on the schematics of the leaves with la_core simulated
 from its extracted layout, except where a row names the model. The datasheet
 (doc/datasheet.rst) holds every row with its bench and corner.
 
@@ -114,13 +114,13 @@ The three rows marked not met stand in signoff/pending with their analysis and t
 attempts in doc/failures.rst, so `signoff run` ends in SIGNOFF OPEN for logamp and crossings
 and SIGNOFF PASS for core. The drawn core passes DRC and LVS (core.toml).
 
-That CI run took 3231 s (53.9 minutes) on 8 cores with 13016 s of user CPU time, so it misses
-the 30 minutes that it should take: one whole-IP supply-ramp transient at ff_hot takes about
-30 minutes on its own core (doc/failures.rst, Sign-off time). Within it the model bench took
-333 s of CPU time over its nine runs (three corners, each at its own temperature and at 0 C
-and 70 C, about 37 s each), seq_sim 0.33 s, and seq_flow 79.7 s (71.1 s wall). A second
-clean-clone CI run, of commit a9320b3 (later commits change only doc/ and this README), passed
-with the same results table; it took 3690 s because other simulations shared the machine.
+That CI run took 3435 s (57 minutes) on 8 cores with 13258 s of user CPU time, so it misses
+the 30 minutes that the specification aims at: one whole-IP supply-ramp transient at ff_hot
+takes about 30 minutes on its own core (doc/failures.rst, Sign-off time). The time stands in
+signoff/pending as the project's own open item ci:time. Within that run the model bench took
+325 s of CPU time over its nine runs (three corners, each at its own temperature and at 0 C
+and 70 C, about 36 s each), seq_sim 0.33 s, and seq_flow 76.9 s (70.3 s wall). An earlier
+clean-clone CI run, of commit 53fac72, read the same results table in 3231 s.
 
 ## Files
 
