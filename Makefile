@@ -9,6 +9,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQ := build/seq/wake_seq.spice
+SEQ_RTL := build/seq/wake_seq.vvp
 
 export TMPDIR ?= /tmp
 
@@ -39,7 +40,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || (echo "error: $@ has no .subckt $*"; rm -f $@; exit 1)
 
-seq: $(SEQ)
+seq: $(SEQ) $(SEQ_RTL)
 
 # synthesise the sequencer to kit cells and write it as SPICE
 build/seq/wake_seq.json: rtl/wake_seq.sv scripts/synth_seq.tcl
@@ -49,10 +50,20 @@ build/seq/wake_seq.json: rtl/wake_seq.sv scripts/synth_seq.tcl
 $(SEQ): build/seq/wake_seq.json scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl $< $(KIT_CELLS) $@
 
-# main job: the typical-corner transfer curve
+# compile the RTL under its d_cosim top for the whole-IP benches, in ns and ps
+$(SEQ_RTL): rtl/wake_seq.sv model/wake_seq_cosim.sv
+	@mkdir -p build/seq
+	echo '+timescale+1ns/1ps' > build/seq/timescale.f
+	iverilog -g2012 -c build/seq/timescale.f -s wake_seq_cosim -o $@ model/wake_seq_cosim.sv rtl/wake_seq.sv
+
+# main job: the typical-corner transfer curve. signoff sim exits non-zero when a row misses,
+# so the curve is printed whenever this run wrote its figures, and a run that wrote none fails.
+TRANSFER_LOG := build/signoff/logamp.sim.transfer/spec/transfer/tt/post.log
 transfer: setup build
-	signoff sim $(CONFIG) transfer --corner tt
-	@cat build/signoff/logamp.sim.transfer/spec/transfer/tt/post.log 2>/dev/null || true
+	@rm -f $(TRANSFER_LOG)
+	@signoff sim $(CONFIG) transfer --corner tt || echo "signoff sim: a row missed or a run failed, see above"
+	@grep -q '^slope_na_dec = ' $(TRANSFER_LOG) 2>/dev/null || { echo "error: the transfer run at tt wrote no figures"; exit 1; }
+	@cat $(TRANSFER_LOG)
 
 # one bench at one corner while designing
 sim: build
@@ -100,7 +111,8 @@ blocks: build
 	  signoff sim $(CONFIG) $$bench --corner $$corner --out build/blocks/$$bench.$$corner || exit 1; \
 	done; done
 
-# datasheet plots from a sign-off run folder that holds spec/, with the model bench's run in MODEL
+# datasheet plots from a sign-off run folder that holds spec/, with the model bench's run in MODEL,
+# each named below the picture by LABEL
 RUN ?= build/signoff/logamp
 MODEL ?= $(RUN)
 PLOTS ?= doc/plots
@@ -110,13 +122,14 @@ plots:
 	else \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox tcl; \
 	fi
-	tclsh scripts/plots.tcl $(RUN) $(MODEL) $(PLOTS)
+	tclsh scripts/plots.tcl $(RUN) $(MODEL) $(PLOTS) "$(LABEL)"
 
 # datasheet tables from the sign-off runs under SIGNOFF_RUNS, named by LABEL
 SIGNOFF_RUNS ?= build/signoff
 LABEL ?= the sign-off runs in $(SIGNOFF_RUNS)
 CORNER_ROWS := conformance slope_tempco function stability startup startup_bias startup_low_input \
-  wakeup_ready_window wakeup_output_charge model_agreement muldiv_ratio_worst ref_drain_diff
+  function_ready_window function_output_charge model_agreement \
+  muldiv_ratio_worst ref_drain_diff
 CROSSINGS := ff_hot_lv,ss_cold_hv,ss_rlow,ff_rhigh
 CROSSING_ROWS := conformance_crossing slope_crossing error_crossing slope_tempco_crossing stability_crossing \
   muldiv_ratio_worst ref_drain_diff

@@ -1,6 +1,7 @@
 Whole IP: supply current with EN low
 
 .include fixture_logamp.spice
+.include fixture_gates.spice
 
 * supply, EN held low
 Vdd vdd 0 {vdd}

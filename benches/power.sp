@@ -1,6 +1,7 @@
 Whole IP: supply power at 30 nA after READY
 
 .include fixture_logamp.spice
+.include fixture_gates.spice
 
 * supply, EN rising at 10 us
 Vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 Whole IP: recovery from 0 to 3 nA by an EN pulse
 
 .include fixture_logamp.spice
+.include fixture_rtl.spice
 .include fixture_reference.spice
 
 * EN rises at 10 us with the input at 0, so READY is high and the pin has fallen by 300 us

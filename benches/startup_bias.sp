@@ -1,6 +1,7 @@
 Whole IP: supply and bias currents ramp together in 10 us, EN high, 30 nA
 
 .include fixture_logamp.spice
+.include fixture_rtl.spice
 .include fixture_reference.spice
 
 * supply, EN and the bias currents ramp together, as the chip's bias generator shares the rail
@@ -18,7 +19,7 @@ set wr_singlescale
 alter Iib2 dc = 0
 alter Iib4 dc = 0
 save i(Vsense) i(Vsense_ref) v(vdd) v(ready) v(xdut.restart) v(iin)
-tran 100n 1.011m
+tran 100n 310u
 wrdata wave.dat i(Vsense) i(Vsense_ref) v(vdd) v(ready) v(xdut.restart) v(iin)
 .endc
 

@@ -1,6 +1,7 @@
 Whole IP: supply ramp at 1.6 V a millisecond with EN high at 30 nA
 
 .include fixture_logamp.spice
+.include fixture_rtl.spice
 .include fixture_reference.spice
 
 * supply and EN ramp together at 1.6 V/ms
@@ -14,7 +15,7 @@ Iin_ref 0 iin_ref dc 30n
 .control
 set wr_singlescale
 save i(Vsense) i(Vsense_ref) v(vdd) v(ready) v(xdut.restart) v(iin)
-tran 100n 1.7m
+tran 100n 1.35m
 wrdata wave.dat i(Vsense) i(Vsense_ref) v(vdd) v(ready) v(xdut.restart) v(iin)
 .endc
 

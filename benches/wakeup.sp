@@ -1,6 +1,7 @@
 Whole IP: wake-up from power-down at 3 nA
 
 .include fixture_logamp.spice
+.include fixture_gates.spice
 .include fixture_reference.spice
 
 * supply, EN rising at 10 us
@@ -13,7 +14,7 @@ Iin_ref 0 iin_ref dc 3n
 .control
 set wr_singlescale
 save i(Vsense) i(Vsense_ref) v(en) v(ready) v(xdut.restart) v(iin)
-tran 100n 1.01m
+tran 100n 310u
 wrdata wave.dat i(Vsense) i(Vsense_ref) v(en) v(ready) v(xdut.restart) v(iin)
 .endc
 

@@ -200,20 +200,66 @@ its fix and the run that now covers it.
      - A transmission gate in la_out holds IOUT at 0 until restart falls; since the multiplier
        is now held off through restart as well, the gate opens 12.8 us to 13.5 us after restart
        falls (RC delay in la_out; model bench at each corner).
-     - wakeup printing iout_peak_na and iout_excess_pc, row wakeup_output_charge
+     - wakeup at ss_cold and function at every corner printing iout_peak_na and iout_excess_pc,
+       rows wakeup_output_charge and function_output_charge
    * - 17
      - Out-of-range inputs: the pin collapses at zero input and recovers slowly.
      - Not repaired. The datasheet gives the figures and the EN pulse that recovers the
        macro (section Input out of range); no pin clamp was added.
      - range, recovery_en_high and recovery_en_pulse at tt, ss_cold and ff_hot by make range,
        outside CI, as no row judges them
+
+Review of the repaired circuit
+-----------------------------
+
+A third review read the netlists, layout script, model and benches with la_core extracted,
+ran la_analog's operating points and wake-up transients, copies of the whole-IP wakeup deck
+and the model in Icarus. Findings 18 to 22 are open and stand for the next work on the
+wake-up; finding 23 is repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covering run
    * - 18
-     - The CPU time of the longest run: a whole-IP supply-ramp transient at ff_hot takes about
-       30 minutes on one core (1796 s for startup_3n), so the CI run cannot finish within the
-       30 minutes that the specification aims at.
-     - Not repaired. Four attempts and their figures are in doc/failures.rst (Sign-off time);
-       the time stands open in signoff/pending as ci:time.
-     - the clean-clone CI run, whose time the README gives
+     - Whole-IP wake-up at ff_hot and 300 nA: IOUT peaks at 265 nA and puts 1.76 pC above
+       130 nA, as fb rises near VDD through restart and M14 stays off for about 30 us after.
+     - Open: every node that restart drives away from its working level held there.
+     - Open: wake-up at 300 nA at every corner with rows on the peak and the charge
+   * - 19
+     - With 5 pF on IIN the wake-up at ss_cold and 3 nA settles in 280.1 us and READY rises
+       before the output is valid, as the restart pull-up lifts the pin above its operating level.
+     - Open: the pin precharged to no more than its operating level.
+     - Open: wake-up at ss_cold, 3 nA, 5 pF on IIN
+   * - 20
+     - IB2 and IB4 sink 16 nA in power-down; with them starting at EN the output peaks at
+       75.8 nA against 23.2 nA.
+     - Open: the IB4 side set near its level at EN.
+     - Open: wake-up with IB2 and IB4 starting at EN at every corner; pd printing the bias pins' current
+   * - 21
+     - The model settles 30 us sooner than the transistors, as its time constant is fitted on
+       the input stage alone.
+     - Open: settling fitted from IOUT of la_analog through a full EN and restart sequence.
+     - Open: a row comparing the model's settling with the transistors' at each corner
+   * - 22
+     - stage_dc biases s1 at VDD - 0.35 V where la_analog has VDD - 0.527 V at ss_cold and
+       300 nA, so the tightest V_DS is read on a stand-in.
+     - Open: operating points printed from la_analog.
+     - Open: a row on the tightest V_DS of the signal path at every corner and crossing
+   * - 23
+     - The clean-clone CI took 3435 s against the specification's aim of 30 minutes: every
+       whole-IP transient ran 1.01 ms with the gate-level sequencer, and a supply-ramp run
+       at ff_hot took 22 Newton iterations a point.
+     - Each transient ends once its rows are decided; the sequencer runs as its RTL through
+       d_cosim except in pd, power, the leakage bench and wakeup at ss_cold; the function
+       deck carries the wake-up rows at every corner; the iterations traced to the kit's
+       flip-flops during the supply ramp, which now runs with the RTL (doc/failures.rst,
+       Sign-off time).
+     - CI_RUN_LINE
 
 Planted faults
 --------------

@@ -243,7 +243,75 @@ Whole-IP transients longer than the CI budget, four attempts
    bench at ff_hot READY rose at 195 us in place of 245 us, five cycles early, as the counter
    ran fast again (signoff sim of wakeup and startup_3n at the three corners on a copy with
    that clock, stopped before startup_3n at ff_hot had finished; the runs at tt and ss_cold
-   kept their READY and settling times). None of the four brings the run near half its
-   time without the flip-flop errors, so the CI run stays above 30 minutes; its time is given
-   in the README. Looser tolerances were not taken, since reltol 1e-3 let the flip-flops flip.
+   kept their READY and settling times). None of the four brought the run near half its
+   time without the flip-flop errors, and looser tolerances were not taken, since reltol 1e-3
+   let the flip-flops flip. The clean-clone CI run of commit a658c03 took 3435 s. The entries
+   below are the repair.
+
+Where the Newton iterations went
+   The same accounting of the first 100 us (rusage, one thread, run by hand) on three decks:
+   startup_3n at ff_hot with the gate-level sequencer, 22 iterations a point (above); the
+   same deck with the sequencer as its RTL (next entry), 11476 iterations for 2579 accepted
+   and 607 rejected points, 3.6 a point, in 19 s; wakeup at ss_cold with the gate-level
+   sequencer and the supply steady, 11347 iterations for 3242 accepted and 150 rejected
+   points, 3.3 a point, in 70 s (47 s of it loading the devices). The iterations come from
+   the kit's flip-flops on the sequencer's switched rail while the supply ramps at ff_hot,
+   not from the analog blocks. The node inside the kit cells was not traced further and
+   nothing in them was changed: the supply-ramp benches now carry the RTL, and the benches
+   that keep the gate-level sequencer (pd, power, the leakage bench, wakeup at ss_cold) hold
+   the supply steady.
+
+Sequencer as its RTL in the whole-IP benches
+   function, startup, startup_3n, startup_bias, startup_slow and recovery_en_pulse now run
+   wake_seq as its RTL in Icarus through ngspice's d_cosim (spice/wake_seq_rtl.spice, same
+   pins as the gate-level netlist): kit input cells on the switched rail take CLK and rst_n,
+   bridges at half the supply pass them to the RTL, and kit output cells on the rail drive
+   restart and READY into la_pwr. pd, power, the leakage bench and wakeup at ss_cold, the
+   row's own corner, keep the gate-level netlist. Both ways, wakeup at ss_cold over 1.01 ms
+   (signoff sim, schematic leaves): gate-level 289 s, settling 135.8 us, READY 255 us after
+   EN, peak 30.98 nA; RTL at reltol 1e-4 133 s, settling 138.6 us, READY 255 us, peak
+   33.13 nA; RTL at reltol 1e-3 63 s, settling 138.4 us but peak 27.47 nA, so the RTL
+   fixture keeps 1e-4. startup_3n at ff_hot: gate-level 1.011 ms about 1796 s, settling
+   160.7 us; RTL 1.011 ms 133 s; RTL 310 us 42 s, settling 160.9 us.
+
+Reset missed by the co-simulated RTL
+   The first d_cosim run of wakeup at ss_cold read restart unknown and falling 1.7 us after
+   EN, and settling 125.1 us. d_cosim sets the RTL's inputs to 0 before time 0, so rst_n
+   never fell inside the simulation and the RTL, which resets on the falling edge, was never
+   reset, where the kit's flip-flops take the low level. The d_cosim top
+   (model/wake_seq_cosim.sv) passes rst_n on 1 ps late, so the RTL sees the edge; the run
+   then read restart at 45.01 us and READY at 255 us, as the gate-level netlist does. A
+   second trap: d_cosim maps a vector's bits MSB first within a port, so the bridge lists
+   wake4 first (a strap of 24 read 24 in a trial deck with [wake4 .. wake0]).
+
+Runs ended once their rows are decided
+   Every whole-IP transient ran 1.01 ms, though READY rises by 270 us after EN and the
+   output must settle within 200 us. Each now ends once its rows are decided, and the
+   settling figure still fails a late drift: it is the last time the output leaves its band
+   around the reference copy's DC value, and a run whose last 20 us average outside the band
+   reads as never settled. Both ways at one corner (signoff sim, schematic leaves):
+
+   - wakeup at ss_cold, gate-level, 1.01 ms 289 s against 310 us 108 s; settling 135.8 us,
+     READY 255 us, restart 45.01 us and peak 30.98 nA in both.
+   - startup, startup_3n and startup_bias at tt: 1.011 ms with the gate-level sequencer 515 s,
+     524 s and 528 s; 310 us with the RTL 60 s, 54 s and 64 s. Settling 98.24, 140.6 and
+     99.2 us against 98.27, 140.8 and 99.24 us; peaks 107.3, 90.81 and 136.6 nA against
+     107.2, 90.81 and 136.5 nA; READY 249 us in the new runs.
+   - startup_slow, where the supply takes 1.25 ms to reach 2.0 V: 1.7 ms with the RTL at
+     ff_hot 284 s, settling 242.6 us and READY 409 us after the supply's midpoint, at ss_cold
+     286 s, settling 520.7 us and READY 674 us; the run now ends at 1.35 ms. At tt over
+     1.35 ms with the RTL, 188 s, settling 394.7 us, READY 561.5 us; STARTUP_SLOW_OLD.
+   - function, where the wakeup deck and the function deck differed in the input source
+     only: one deck now wakes at 3 nA with the reference copy, reads the wake-up figures and
+     READY at every corner (rows function_output_charge and function_ready_*), and steps to
+     30 nA at 300 us and 300 nA at 430 us, 570 us in all. At tt, 820 us with the gate-level
+     sequencer 279 s, slope 50.18 nA/dec, error 1.312% (23.48, 71.98 and 123.84 nA); 570 us
+     with the RTL 97 s, slope 50.11 nA/dec, error 1.395% (23.53, 71.88 and 123.75 nA),
+     settling 133.8 us, READY 245 us after EN. The gate-level wakeup bench now runs at
+     ss_cold alone, the wake-up row's corner, in place of every corner.
+
+Planted fault on a short run
+   reversed_wake_bus is caught by wakeup_ready_window, which now runs at ss_cold alone, so
+   the patched copy reruns one 310 us gate-level wakeup (about 108 s) in place of three
+   1.01 ms runs. A deck of la_pwr and the gate-level sequencer alone was not needed.
 

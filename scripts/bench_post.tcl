@@ -97,27 +97,55 @@ proc window_min {times values from to} {
     return $low
 }
 
+# Plateaus of a stepped input as a list of {level from to}: runs of samples within 1% of
+# their first sample that last 5 us or more, so the samples on a step's edge drop out
+proc input_levels {times inputs} {
+    set levels {}
+    set level [lindex $inputs 0]
+    set from [lindex $times 0]
+    set to $from
+    foreach time $times input $inputs {
+        if {abs($input - $level) > 0.01 * abs($level)} {
+            if {$to - $from >= 5e-6} { lappend levels [list $level $from $to] }
+            set level $input
+            set from $time
+        }
+        set to $time
+    }
+    if {$to - $from >= 5e-6} { lappend levels [list $level $from $to] }
+    return $levels
+}
+
+# The whole IP wakes at the first input level, which it holds until the wake-up figures are
+# decided. Each level is then read over the last 10 us that it is held, while READY is high.
 proc function {folder} {
     set vdd [supply]
-    set wave [waveform $folder {iout ready}]
+    set wave [waveform $folder {iout reference control ready restart iin input}]
     set times [dict get $wave time]
-    set inputs {3e-9 30e-9 300e-9}
-    set windows {{400e-6 420e-6} {600e-6 620e-6} {800e-6 820e-6}}
+    set levels [input_levels $times [dict get $wave input]]
+    if {[llength $levels] != 3} {
+        error "expected the input at 3 levels, found [llength $levels]"
+    }
+    wake_figures $wave [lindex $levels 0 2]
+    set inputs {}
     set outputs {}
     set worst 0.0
-    foreach input $inputs window $windows {
-        lassign $window from to
+    foreach level $levels {
+        lassign $level input from to
+        set from [expr {$to - 10e-6}]
         set ready_low [window_min $times [dict get $wave ready] $from $to]
         if {$ready_low < 0.9 * $vdd} {
             puts "READY is low ([format %.3g $ready_low] V) while Iout is read at [format %.0f [expr {$from * 1e6}]] us, so no figure is given"
             return
         }
         set output [measure::window_mean $times [dict get $wave iout] $from $to]
+        lappend inputs $input
         lappend outputs $output
         set error [expr {abs($output - [ideal $input]) / $::full_scale * 100.0}]
         set worst [expr {max($worst, $error)}]
-        puts [format "Iin %5.0f nA: Iout %.2f nA, ideal %.2f nA" [expr {$input * 1e9}] \
-            [expr {$output * 1e9}] [expr {[ideal $input] * 1e9}]]
+        puts [format "Iin %5.0f nA: Iout %.2f nA, ideal %.2f nA, read %.0f us to %.0f us" \
+            [expr {$input * 1e9}] [expr {$output * 1e9}] [expr {[ideal $input] * 1e9}] \
+            [expr {$from * 1e6}] [expr {$to * 1e6}]]
     }
     figure slope_na_dec [expr {[dict get [measure::log_fit $inputs $outputs] slope] * 1e9}]
     figure error_pct_fs $worst
@@ -175,16 +203,37 @@ proc settle_after {wave start} {
     return [expr {[dict get $result time] * 1e6}]
 }
 
+# the samples of every column up to a time
+proc before {wave stop} {
+    set times [dict get $wave time]
+    set count 0
+    foreach time $times {
+        if {$time > $stop} break
+        incr count
+    }
+    set result [dict create]
+    dict for {name values} $wave {
+        dict set result $name [lrange $values 0 [expr {$count - 1}]]
+    }
+    return $result
+}
+
 # settling and READY of a wake-up or a supply ramp
 proc settle {folder} {
+    wake_figures [waveform $folder {iout reference control ready restart iin}]
+}
+
+# Settling and the output's excess are read up to stop (the end of the run by default), since
+# the output leaves its band when a later input step moves it, and READY and restart over the run.
+proc wake_figures {wave {stop ""}} {
     set vdd [supply]
-    set wave [waveform $folder {iout reference control ready restart iin}]
     set times [dict get $wave time]
     set start [measure::crossing $times [dict get $wave control] [expr {$vdd / 2}] rise]
     if {$start eq ""} {
         error "the control input never crosses [expr {$vdd / 2}] V"
     }
-    set settle [settle_after $wave $start]
+    set early [expr {$stop eq "" ? $wave : [before $wave $stop]}]
+    set settle [settle_after $early $start]
     figure settle_us $settle
     set ready [measure::crossing $times [dict get $wave ready] [expr {$vdd / 2}] rise $start]
     set rises [measure::count_crossings $times [dict get $wave ready] [expr {$vdd / 2}] rise]
@@ -196,7 +245,7 @@ proc settle {folder} {
         figure ready_us $ready_us
         figure ready_margin_us [expr {$ready_us - $settle}]
     }
-    set output [measure::excess $times [dict get $wave iout] $::output_max]
+    set output [measure::excess [dict get $early time] [dict get $early iout] $::output_max]
     figure iout_peak_na [expr {[dict get $output peak] * 1e9}]
     figure iout_excess_pc [expr {[dict get $output charge] * 1e12}]
     set release [measure::crossing $times [dict get $wave restart] [expr {$vdd / 2}] fall $start]

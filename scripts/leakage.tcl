@@ -26,20 +26,20 @@ lassign [netlist::rename_pin $logamp Xpwr $pin _pwr] logamp node
 lappend nets vdd_pwr
 set logamp [netlist::add_ports $logamp logamp $nets]
 
-# take the whole-IP fixture with the edited macro in place of the included one
+# take the whole-IP fixture with the edited macro in place of the included one, and the
+# gate-level sequencer's fixture with its netlist found from here
 set fixture [netlist::read_file benches/fixture_logamp.spice]
 regsub -all -line {^\.include \.\./spice/.*$} $fixture {} fixture
-set root [pwd]
-regsub -line {^\.include \.\./build/} $fixture ".include $root/build/" fixture
-regsub -line {^\.include fixture_sources\.spice} $fixture ".include $root/benches/fixture_sources.spice" fixture
 set fixture [netlist::add_nodes $fixture Xdut $nets]
+set gates [netlist::read_file benches/fixture_gates.spice]
+regsub -line {^\.include \.\./build/} $gates ".include [pwd]/build/" gates
 
 set deck "Leakage of each leaf with EN low\n"
 append deck ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
 if {![string match *sky130_fd_sc_hd__dfrtp_1* [netlist::read_file $env(SIGNOFF_NETLIST)]]} {
     append deck ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
 }
-append deck $analog\n$logamp\n$fixture\n
+append deck $analog\n$logamp\n$fixture\n$gates\n
 append deck "\n* one supply a leaf, EN held low, full-scale input\nVdd vdd 0 {vdd}\nVload vload 0 {vdd}\n"
 append deck "Ven en_drive 0 0\nIin 0 iin dc 300n\n"
 set saves {}

@@ -130,10 +130,12 @@ proc measure::window_mean {times values from to} {
 }
 
 # Settling time from start to the last exit from final +/- band
-# The final value is the mean of the last window unless one is given. The output has not
-# settled (and the run's length after start is returned) when that mean differs by more
-# than drift from the mean of the window that ends lag earlier, or when it lies outside
-# the band around a given final value.
+# Without a given final value, the final value is the mean of the last window, and the
+# output has not settled (the run's length after start is returned) when that mean differs
+# by more than drift from the mean of the window that ends lag earlier. A given final value
+# (a DC reference) needs no such run-out: the output has not settled when the mean of the
+# last window lies outside the band around it, and otherwise the last exit counts, so an
+# output that leaves the band before the end of the run still reads late.
 proc measure::settle_time {times values start band args} {
     set options [dict merge {final {} window 20e-6 lag 200e-6 drift 0.1e-9} $args]
     dict with options {}
@@ -145,14 +147,15 @@ proc measure::settle_time {times values start band args} {
         error "start $start lies outside the run"
     }
     set last_mean [window_mean $times $values [expr {$stop - $window}] $stop]
-    set early_mean [window_mean $times $values [expr {$stop - $lag - $window}] [expr {$stop - $lag}]]
     set length [expr {$stop - $start}]
-    set result [dict create length $length last_mean $last_mean early_mean $early_mean settled 1]
-    if {abs($last_mean - $early_mean) > $drift} {
-        dict set result settled 0
-        dict set result reason "still moving: [format %.3g $last_mean] against [format %.3g $early_mean] $lag earlier"
-    }
+    set result [dict create length $length last_mean $last_mean settled 1]
     if {$final eq ""} {
+        set early_mean [window_mean $times $values [expr {$stop - $lag - $window}] [expr {$stop - $lag}]]
+        dict set result early_mean $early_mean
+        if {abs($last_mean - $early_mean) > $drift} {
+            dict set result settled 0
+            dict set result reason "still moving: [format %.3g $last_mean] against [format %.3g $early_mean] $lag earlier"
+        }
         set final $last_mean
     } elseif {abs($last_mean - $final) > $band} {
         dict set result settled 0

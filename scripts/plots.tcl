@@ -270,7 +270,18 @@ proc plots::footer {text {margin 5}} {
     return "set bmargin $margin\nset label 99 [quote $text] at screen 0.01, screen 0.025 font ',8'\n"
 }
 
-proc plots::main {run model_run out} {
+# A run folder as the captions show it: from its project's build/ on, so that a caption names
+# no machine's temporary folder; a folder outside any build/ is shown as given
+proc plots::shown_folder {folder} {
+    set parts [file split $folder]
+    set at [lsearch -exact -all $parts build]
+    if {$at eq {}} {
+        return $folder
+    }
+    return [file join {*}[lrange $parts [lindex $at end] end]]
+}
+
+proc plots::main {run model_run out name} {
     variable corners
     variable colours
     variable slope_window
@@ -338,7 +349,7 @@ proc plots::main {run model_run out} {
     }
     lappend series "15 * log(x) / log(2) with lines dashtype 2 lc rgb 'black'\
         title '15 nA x log2(Iin / 1 nA)'"
-    append script [footer "$run, transfer bench, [brief $transfer_cells]"]
+    append script [footer "$name, transfer bench, [brief $transfer_cells]"]
     append script $input_axis "set ylabel 'IOUT (nA)'
 set key top left
 set grid
@@ -348,7 +359,7 @@ plot [join $series {, }]
     draw [file join $out transfer.png] $script
     write_caption $out transfer [list \
         "IOUT against IIN at tt, ss_cold and ff_hot from the transfer bench, with the ideal law 15 nA x log2(Iin / 1 nA)." \
-        "Run folder $run:" {*}[lmap corner $corners {set about($corner)}]]
+        "Run: $name, files under [shown_folder $run]:" {*}[lmap corner $corners {set about($corner)}]]
 
     # draw the error in % of full scale, with the model dashed
     set script {}
@@ -367,7 +378,7 @@ plot [join $series {, }]
         lappend series "\$model_$corner using 1:2 with lines dashtype 2 lw 1.5\
             lc rgb '[dict get $colours $corner]' title '$corner model'"
     }
-    append script [footer "$run, transfer bench, [brief $transfer_cells], model from $model_run" 7]
+    append script [footer "$name, transfer bench, [brief $transfer_cells], with the model bench" 7]
     append script $input_axis "set ylabel 'IOUT - ideal (% of 123.4 nA)'
 set key at screen 0.5, screen 0.105 center center horizontal maxrows 2
 set grid
@@ -377,8 +388,8 @@ plot [join $series {, }]
     draw [file join $out error.png] $script
     write_caption $out error [list \
         "IOUT minus 15 nA x log2(Iin / 1 nA) in % of 123.4 nA at tt, ss_cold and ff_hot from the transfer bench, with the model's IOUT dashed." \
-        "Run folder $run:" {*}[lmap corner $corners {set about($corner)}] \
-        "Model run folder $model_run:" {*}[lmap corner $corners {set model_about($corner)}]]
+        "Run: $name, files under [shown_folder $run]:" {*}[lmap corner $corners {set about($corner)}] \
+        "Model bench files under [shown_folder $model_run]:" {*}[lmap corner $corners {set model_about($corner)}]]
 
     # draw the slope of every mismatch sample at tt
     set count [llength $slopes]
@@ -392,7 +403,7 @@ plot [join $series {, }]
         lappend numbers $number
     }
     set script [datablock slopes [zip $numbers $slopes]]
-    append script [footer "$run, transfer bench, tt samples, [brief $sample_cells]" 7]
+    append script [footer "$name, transfer bench, tt samples, [brief $sample_cells]" 7]
     append script "set object 1 rect from graph 0, first $window_low to graph 1, first $window_high\
         behind fillcolor rgb '#e3f1e3' fillstyle solid noborder
 set xrange \[0:[expr {$count + 1}]\]
@@ -412,13 +423,13 @@ plot \$slopes using 1:2 with points pt 7 ps 0.9 lc rgb '#1f5fa8' title 'sample',
     write_caption $out slope_spread [list \
         [format "Slope per decade of %d mismatch samples at tt from the transfer bench, by the same least-squares log fit as the sign-off figure: mean %.2f nA, mean \u00b1 3\u03c3 %.2f nA to %.2f nA, against the window of %s nA to %s nA." \
             $count $mean $low $high $window_low $window_high] \
-        "Run folder $run:" \
+        "Run: $name, files under [shown_folder $run]:" \
         "spec/transfer/tt_sample_1 to tt_sample_$count/transfer.dat ($sample_conditions): [describe $sample_cells]"]
 
     # draw the wake-up after EN at the slow cold corner
     lassign $wake_span before after
     set script [datablock wave [dict get $wave points]]
-    append script [footer "$run, wakeup bench, $wake_corner, [brief $wake_cells]"]
+    append script [footer "$name, wakeup bench, $wake_corner, [brief $wake_cells]"]
     append script "set xrange \[[expr {$before * 1e6}]:[expr {$after * 1e6}]\]
 set yrange \[-10:150\]
 set y2range \[-0.2:2.2\]
@@ -437,12 +448,12 @@ plot \$wave using 1:2 with lines lw 1.5 lc rgb '#1f5fa8' title 'IOUT', \\
     draw [file join $out wakeup.png] $script
     write_caption $out wakeup [list \
         "IOUT and READY against time after EN rises at $wake_corner with IIN = 3 nA from the wakeup bench, with the DC reference dashed." \
-        "Run folder $run:" $wake_about]
+        "Run: $name, files under [shown_folder $run]:" $wake_about]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: plots.tcl RUN_FOLDER MODEL_RUN_FOLDER OUT_FOLDER"
+    if {[llength $argv] != 4} {
+        puts stderr "usage: plots.tcl RUN_FOLDER MODEL_RUN_FOLDER OUT_FOLDER RUN_NAME"
         exit 2
     }
     if {[catch {plots::main {*}$argv} message]} {

@@ -134,6 +134,28 @@ test settle-short-run {a 400 us run of the tail has not settled} -body {
     list [dict get $result settled] [near [dict get $result time] 400e-6 1e-9]
 } -result {0 1}
 
+test settle-short-reference {a 300 us run of the tail against its true final value reads 209.8 us} -body {
+    lassign [tail 300e-6] times values
+    set result [measure::settle_time $times $values 0.0 2.47e-9 final 23.8e-9]
+    list [dict get $result settled] [format %.1f [expr {[dict get $result time] * 1e6}]]
+} -result {1 209.8}
+
+test settle-late-exit {a 5 nA excursion from 280 us to 285 us moves settling to its end} -body {
+    lassign [tail 300e-6] times values
+    set moved {}
+    foreach time $times value $values {
+        lappend moved [expr {$time >= 280e-6 && $time < 285e-6 ? $value + 5e-9 : $value}]
+    }
+    set result [measure::settle_time $times $moved 0.0 2.47e-9 final 23.8e-9]
+    list [dict get $result settled] [near [dict get $result time] 285e-6 0.1e-6]
+} -result {1 1}
+
+test settle-short-wrong-level {a 300 us run that ends 3.6 nA from its reference has not settled} -body {
+    lassign [tail 300e-6 5e-9] times values
+    set result [measure::settle_time $times $values 0.0 2.47e-9 final 23.8e-9]
+    list [dict get $result settled] [near [dict get $result time] 300e-6 1e-9]
+} -result {0 1}
+
 test settle-stuck {an output stuck at 0 against a 73.6 nA reference reads the run length} -body {
     set times {0 1e-4 5e-4 1e-3}
     set values {0 0 0 0}

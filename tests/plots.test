@@ -298,7 +298,7 @@ test script-missing {a run without the wake-up wave fails and draws nothing} -bo
     write_tree $run
     file delete [file join $run spec wakeup ss_cold wave.dat]
     set out [file join $::folder plots_missing]
-    set code [catch {exec tclsh $::script $run $run $out 2>@1} message]
+    set code [catch {exec tclsh $::script $run $run $out {CI run of commit 1234567} 2>@1} message]
     list $code [string match "*error: missing data file*wave.dat*" $message] \
         [llength [glob -nocomplain -directory $out *.png]]
 } -result {1 1 0}
@@ -307,7 +307,7 @@ test script-model-missing {a model folder without its files fails and draws noth
     set run [file join $::folder tree_model]
     write_tree $run
     set out [file join $::folder plots_model]
-    set code [catch {exec tclsh $::script $run [file join $::folder tree_missing_model] $out 2>@1} message]
+    set code [catch {exec tclsh $::script $run [file join $::folder tree_missing_model] $out {CI run of commit 1234567} 2>@1} message]
     list $code [string match "*is not a folder*" $message] [llength [glob -nocomplain -directory $out *.png]]
 } -result {1 1 0}
 
@@ -315,9 +315,44 @@ test script-complete {a complete run is read in full and drawn} -body {
     set run [file join $::folder tree_complete]
     write_tree $run
     set out [file join $::folder plots_complete]
-    set code [catch {exec tclsh $::script $run $run $out 2>@1} message]
+    set code [catch {exec tclsh $::script $run $run $out {CI run of commit 1234567} 2>@1} message]
     list $code [llength [glob -nocomplain -directory $out *.png]]
 } -result {0 4}
+
+test script-run-name {each caption names the run by the name given, and the folder after it} -body {
+    set run [file join $::folder tree_named]
+    write_tree $run
+    set out [file join $::folder plots_named]
+    exec tclsh $::script $run $run $out {CI run of commit 1234567} 2>@1
+    set named 0
+    foreach caption [glob -directory $out *.txt] {
+        set handle [open $caption]
+        set text [read $handle]
+        close $handle
+        incr named [string match "*Run: CI run of commit 1234567, files under $run:*" $text]
+    }
+    set named
+} -result 4
+
+test script-build-folder {a run under a build folder is shown from build/ on, without the machine's path} -body {
+    set run [file join $::folder clone build signoff logamp]
+    write_tree $run
+    set out [file join $::folder plots_build]
+    exec tclsh $::script $run $run $out {CI run of commit 1234567} 2>@1
+    set handle [open [file join $out transfer.txt]]
+    set text [read $handle]
+    close $handle
+    list [string match "*Run: CI run of commit 1234567, files under build/signoff/logamp:*" $text] \
+        [string match "*$::folder*" $text]
+} -result {1 0}
+test shown-folder-last-build {the last build/ in a path counts, and a path without one is kept} -body {
+    list [plots::shown_folder /tmp/build/x/build/signoff/logamp] [plots::shown_folder /tmp/runs/logamp]
+} -result {build/signoff/logamp /tmp/runs/logamp}
+test script-no-name {a call without the run's name fails} -body {
+    set run [file join $::folder tree_complete]
+    set code [catch {exec tclsh $::script $run $run [file join $::folder plots_unnamed] 2>@1} message]
+    list $code [string match "*usage: plots.tcl*RUN_NAME*" $message]
+} -result {1 1}
 
 file delete -force $folder
 cleanupTests

@@ -1,4 +1,4 @@
-# Recovery figures from out-of-range input
+# Whole-IP figures from waveforms
 
 package require tcltest
 namespace import tcltest::*
@@ -24,6 +24,43 @@ proc post {bench case} {
 proc near {value target tolerance} {
     expr {abs($value - $target) <= $tolerance}
 }
+
+puts "wake-up and function at 3, 30 and 300 nA"
+
+# EN crosses its midpoint at 10.25 us on the 0.5 us grid: settling 30 us ln(10 / 2.47) = 41.95 us
+# from 10 us reads 41.70 us, READY at 265 us reads 254.75 us, slope 15 nA log2(10) = 49.83 nA/dec
+test function-known {the ideal case reads its settling, READY and 49.83 nA/dec} -body {
+    set figures [post function function_ideal]
+    list [near [dict get $figures settle_us] 41.70 0.3] [near [dict get $figures ready_us] 254.75 0.1] \
+        [dict get $figures restart_us] [dict get $figures ready_rises] [dict exists $figures unsettled] \
+        [near [dict get $figures slope_na_dec] 49.83 0.02] [near [dict get $figures error_pct_fs] 0.0 0.05]
+} -result {1 1 45 1 0 1 1}
+
+# doubled at 300 nA: 123.43 nA / 123.4 nA = 100.02%; doubled at 3 nA: 23.77 nA / 123.4 nA = 19.27%
+test function-worst-high {an output doubled at 300 nA reads 100.02% of full scale} -body {
+    set figures [post function function_double_high]
+    list [near [dict get $figures error_pct_fs] 100.02 0.05] [dict exists $figures unsettled]
+} -result {1 0}
+
+test function-worst-low {an output doubled at 3 nA reads 19.27% and has not settled} -body {
+    set figures [post function function_double_low]
+    list [near [dict get $figures error_pct_fs] 19.27 0.05] [dict exists $figures unsettled] \
+        [near [dict get $figures settle_us] 289.75 0.1]
+} -result {1 1 1}
+
+test function-ready-late {READY rising at 305 us gives no function figure} -body {
+    set figures [post function function_ready_late]
+    list [dict exists $figures error_pct_fs] [dict exists $figures slope_na_dec] \
+        [near [dict get $figures ready_us] 294.75 0.1] [dict get $figures ready_rises]
+} -result {0 0 1 1}
+
+test function-missing {a missing data file fails} -body {
+    post function no_such_case
+} -returnCodes error -match glob -result {*missing data file*}
+
+test function-garbled {a garbled number fails} -body {
+    post function function_garbled
+} -returnCodes error -match glob -result {*not a number: 7.1O8e-08*}
 
 puts "EN held high"
 

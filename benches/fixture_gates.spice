@@ -1,8 +1,13 @@
-* Bench sources and load of the whole IP
+* Gate-level sequencer and its clock
 
-* EN and the 100 kHz clock through 1 kOhm with 10 ns edges
-Ren en_drive en 1k
-Rclk clk_drive clk 1k
+.include ../build/seq/wake_seq.spice
+
+* The sequencer's flip-flops are kit cells at transistor level. With ngspice's default
+* relative tolerance of 1e-3 a latch has flipped with its input steady (READY 240 us early at
+* tt, a one-cycle restart pulse at ff_rhigh); 1e-4 holds them, and the one deck timed both
+* ways (wakeup at ff_rhigh, 300 us) ran no slower.
+.option reltol=1e-4
+
 * The clock edge is a stack of 20 pulse sources, each rising 1/20 of the swing in 0.5 ns,
 * so every 10 ns edge carries a breakpoint every 0.5 ns in every period. Those breakpoints
 * hold the time step short across the edges, and rshunt gives the floating stack nodes inside
@@ -29,20 +34,3 @@ Vclk17 clk_step17 clk_step16 pulse(0 {vdd/20} 5.0080u 0.5n 0.5n 4.9995u 10u)
 Vclk18 clk_step18 clk_step17 pulse(0 {vdd/20} 5.0085u 0.5n 0.5n 4.9995u 10u)
 Vclk19 clk_step19 clk_step18 pulse(0 {vdd/20} 5.0090u 0.5n 0.5n 4.9995u 10u)
 Vclk20 clk_drive clk_step19 pulse(0 {vdd/20} 5.0095u 0.5n 0.5n 4.9995u 10u)
-
-* bias sources, 100 GOhm and 0.2 pF
-Iib2 0 ib2 dc 1n
-Rib2 ib2 0 100G
-Cib2 ib2 0 0.2p
-Iib4 0 ib4 dc 15n
-Rib4 ib4 0 100G
-Cib4 ib4 0 0.2p
-
-* input pin, 100 GOhm and 2 pF
-Rin iin 0 100G
-Cin iin 0 2p
-
-* output load: diode-connected pfet_01v8, current read in series
-Xload load load vload vload sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Vsense load iout 0
-Cout iout 0 0.5p

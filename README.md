@@ -39,8 +39,11 @@ below first run `make setup`, which installs Tcl, tcllib, patch, time and gnuplo
 where they are missing and stops if one of the tools is absent. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the main job, which builds the netlists and the gate-level sequencer from source and
-prints the typical-corner transfer curve as a table:
+Run the main job, which builds the netlists, the gate-level sequencer and the sequencer's RTL
+for co-simulation from source and prints the typical-corner transfer curve as a table. It
+exits 0 once the simulation has run and written its figures, also when a row misses (the
+transfer bench at tt carries the slope_spread row, which is open), and fails when the run
+wrote none:
 
 ```
 make transfer
@@ -69,6 +72,14 @@ records it in doc/model_sweep.csv, and `make results SIGNOFF_RUNS=folder LABEL=.
 datasheet's tables from the runs' own tables. `make range` runs the out-of-range benches at tt, ss_cold
 and ff_hot (DC points, recovery with EN held high and recovery by an EN pulse), outside CI,
 since no row of the specification judges them (datasheet, section Input out of range).
+
+The whole-IP benches (benches/*.sp at the top level) hold the macro's netlist with the chip
+around it: bias sources, the input pin's capacitance, EN and CLK through 1 kOhm, and a
+diode-connected pMOS as the next stage. function, startup, startup_3n, startup_bias,
+startup_slow and recovery_en_pulse run the sequencer as its RTL in Icarus through ngspice's
+d_cosim, with kit cells at its pins (spice/wake_seq_rtl.spice); pd, power, the leakage bench
+and wakeup, at the wake-up row's corner ss_cold, run its gate-level netlist of kit cells.
+Each transient ends once its rows are decided, about 310 us after the supply or EN rises.
 
 ## Pins
 
