@@ -146,7 +146,7 @@ results:
 
 # model from 100 pA to 10 uA at each corner's parameters, recorded for the datasheet
 model_sweep:
-	tclsh scripts/model_sweep.tcl $(RUN) doc/model_sweep.csv doc/plots/model_sweep.png
+	tclsh scripts/model_sweep.tcl $(RUN) doc/model_sweep.csv doc/plots/model_sweep.png "$(LABEL)"
 
 # draw la_core in Magic in batch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -165,7 +165,7 @@ $(LAYOUT): layout/la_core.tcl
 layout_plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot_la_core.py $(LAYOUT) doc/plots/la_core.png
 
-# whole-IP benches once at the crossing corners, outside CI (about 25 minutes on 8 cores)
+# whole-IP benches once at the crossing corners, outside CI
 WHOLE_BENCHES := function wakeup startup pd
 crossings: build
 	@mkdir -p build/crossings
@@ -179,7 +179,7 @@ crossings: build
 
 # Out-of-range input at the sign-off corners, outside CI, since no row of the specification
 # judges them: the DC points (range), the recovery with EN held high (la_analog) and the
-# whole-IP recovery by an EN pulse, about 12 minutes with one core a run
+# whole-IP recovery by an EN pulse, with one core a run
 RANGE_CORNERS ?= tt,ss_cold,ff_hot
 range: build
 	@mkdir -p build/range

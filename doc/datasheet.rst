@@ -127,14 +127,17 @@ Operating conditions
 Results
 -------
 
-Every table in this section comes from the clean-clone CI run of commit a658c03 (``.ci/run``
-with an empty HOME, started 2026-12-24 01:37 UTC), on the schematics with la_core extracted
+Every table in this section comes from the clean-clone CI run of commit 71aa9d0 (``.ci/run``
+with an empty HOME, started 2026-12-24 06:12 UTC), on the schematics with la_core extracted
 in signoff/logamp.toml, the extracted core alone in signoff/core.toml, and every leaf's
 schematic in signoff/crossings.toml. The table lists every row of the specification and the
 project's own rows, each with its
 limit, its worst figure over the corners that the row names and the corner where it lies. The
 status says whether the row was met and whether it was judged on the schematic with la_core
-extracted or on the model. Each bench prints the other corners as well.
+extracted or on the model. Each bench prints the other corners as well. The whole-IP benches
+function, startup, startup_3n, startup_bias and startup_slow run the sequencer as its RTL in
+Icarus through ngspice's d_cosim, with kit cells on its pins; pd, power and wakeup run its
+gate-level netlist of kit cells, wakeup at its row's corner ss_cold alone.
 
 .. include:: results_logamp.rst
 
@@ -182,9 +185,10 @@ When EN rises the sequence at ss_cold, 1.6 V and 0 C with 3 nA in is:
      - restart ends on the fourth clock edge after the reset release
    * - 12.8 us to 13.5 us after restart ends
      - la_out's output gate opens (IOUT is 0 until then)
-   * - 133.5 us to 156.3 us
-     - IOUT within 2.47 nA of its final value at 3 nA (wakeup bench at tt, ss_cold and
-       ff_hot in the CI run of the results)
+   * - 133.8 us to 156.5 us
+     - IOUT within 2.47 nA of its final value at 3 nA (function bench, with the sequencer's
+       RTL, at tt, ss_cold and ff_hot; wakeup bench, with the gate-level sequencer, 135.8 us at
+       ss_cold; CI run of the results)
    * - 242 us to 270 us
      - READY rises on the clock edge after WAKE edges (WAKE = 24)
 
@@ -195,8 +199,10 @@ READY at least 55 us after the slowest wake-up of the results. If you stop CLK, 
 holds and READY waits for the missing edges. If EN falls at any time, READY falls and
 restart is asserted at once, and the next rising edge of EN starts the whole sequence again.
 
-IOUT is held at 0 until the output gate opens, and the wakeup bench reads no charge above
-130 nA at any sign-off corner. After a supply ramp with EN tied high the output overshoots
+IOUT is held at 0 until the output gate opens, and the function bench reads no charge above
+130 nA at any sign-off corner (nor does the wakeup bench at ss_cold). Once the gate opens,
+IOUT at 3 nA first overshoots to 75.8 nA at tt and 81.3 nA at ff_hot (33.1 nA at ss_cold)
+before it settles at about 23.5 nA. After a supply ramp with EN tied high the output overshoots
 while the stages settle, before READY rises (startup prints the peak and the charge above
 130 nA). On a slow supply ramp the supply detector keeps the sequencer in reset and restart
 asserted until VDD has passed its threshold, so READY still rises once, after the output has
@@ -364,7 +370,7 @@ Plots
 -----
 
 The plots below were drawn by ``make plots`` and ``make model_sweep`` from the CI run of
-the results (run folder /tmp/ci/main/build/signoff/logamp of its clean clone of commit a658c03), except the
+the results (commit 71aa9d0, folder build/signoff/logamp of its clean clone), except the
 layout, which ``make layout_plot`` draws from the layout that the build writes. Each plot is
 drawn from the files of one sign-off run, and has a caption
 file next to it in doc/plots (its name with ``.txt``), which names the run folder, the bench,

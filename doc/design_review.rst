@@ -259,7 +259,10 @@ wake-up; finding 23 is repaired.
        deck carries the wake-up rows at every corner; the iterations traced to the kit's
        flip-flops during the supply ramp, which now runs with the RTL (doc/failures.rst,
        Sign-off time).
-     - CI_RUN_LINE
+     - the clean-clone CI run of commit 71aa9d0: 643 s on 8 cores and 3506 s of CPU, every row,
+       mismatch sample and planted fault of the run before kept, the gate-level wake-up rows at
+       the wake-up row's corner ss_cold and their copies on the function bench, with the RTL, at
+       every corner (README)
 
 Planted faults
 --------------

@@ -300,7 +300,11 @@ Runs ended once their rows are decided
    - startup_slow, where the supply takes 1.25 ms to reach 2.0 V: 1.7 ms with the RTL at
      ff_hot 284 s, settling 242.6 us and READY 409 us after the supply's midpoint, at ss_cold
      286 s, settling 520.7 us and READY 674 us; the run now ends at 1.35 ms. At tt over
-     1.35 ms with the RTL, 188 s, settling 394.7 us, READY 561.5 us; STARTUP_SLOW_OLD.
+     1.35 ms with the RTL, 185 s of CPU, settling 394.7 us, READY 561.5 us, peak 77.36 nA;
+     the old form, 1.7 ms with the gate-level sequencer, 753 s of CPU, settling 395 us, READY
+     561.5 us, peak 77.66 nA.
+   - power at tt keeps the gate-level sequencer and its 400 us, since it averages the supply
+     current over ten clock periods after READY (146 s); pd keeps 150 us (42 s).
    - function, where the wakeup deck and the function deck differed in the input source
      only: one deck now wakes at 3 nA with the reference copy, reads the wake-up figures and
      READY at every corner (rows function_output_charge and function_ready_*), and steps to
@@ -308,7 +312,10 @@ Runs ended once their rows are decided
      sequencer 279 s, slope 50.18 nA/dec, error 1.312% (23.48, 71.98 and 123.84 nA); 570 us
      with the RTL 97 s, slope 50.11 nA/dec, error 1.395% (23.53, 71.88 and 123.75 nA),
      settling 133.8 us, READY 245 us after EN. The gate-level wakeup bench now runs at
-     ss_cold alone, the wake-up row's corner, in place of every corner.
+     ss_cold alone, the wake-up row's corner, in place of every corner. startup and
+     startup_3n stay two decks: their input sources differ in form as well as value (30 nA
+     from time 0 against 3 nA ramped with the supply, so that the pin starts at 0 V), and one
+     deck would run the same two transients.
 
 Planted fault on a short run
    reversed_wake_bus is caught by wakeup_ready_window, which now runs at ss_cold alone, so

@@ -7,7 +7,7 @@ namespace eval plots {
     variable corners {tt ss_cold ff_hot}
     variable slope_window {47.3 52.3}
     variable wake_corner ss_cold
-    variable wake_span {-10e-6 400e-6}
+    variable wake_span {-10e-6 290e-6}
     variable colours {tt #1f5fa8 ss_cold #2a8a3a ff_hot #c0392b}
 }
 
@@ -266,8 +266,9 @@ proc plots::draw {png script} {
 }
 
 # put the run under the plot, leaving room for a key drawn under the axes
-proc plots::footer {text {margin 5}} {
-    return "set bmargin $margin\nset label 99 [quote $text] at screen 0.01, screen 0.025 font ',8'\n"
+proc plots::footer {name text {margin 5}} {
+    incr margin
+    return "set bmargin $margin\nset label 98 [quote $name] at screen 0.01, screen 0.05 font ',8'\nset label 99 [quote $text] at screen 0.01, screen 0.02 font ',8'\n"
 }
 
 # A run folder as the captions show it: from its project's build/ on, so that a caption names
@@ -349,7 +350,7 @@ proc plots::main {run model_run out name} {
     }
     lappend series "15 * log(x) / log(2) with lines dashtype 2 lc rgb 'black'\
         title '15 nA x log2(Iin / 1 nA)'"
-    append script [footer "$name, transfer bench, [brief $transfer_cells]"]
+    append script [footer $name "transfer bench, [brief $transfer_cells]"]
     append script $input_axis "set ylabel 'IOUT (nA)'
 set key top left
 set grid
@@ -378,7 +379,7 @@ plot [join $series {, }]
         lappend series "\$model_$corner using 1:2 with lines dashtype 2 lw 1.5\
             lc rgb '[dict get $colours $corner]' title '$corner model'"
     }
-    append script [footer "$name, transfer bench, [brief $transfer_cells], with the model bench" 7]
+    append script [footer $name "transfer bench, [brief $transfer_cells], with the model bench" 7]
     append script $input_axis "set ylabel 'IOUT - ideal (% of 123.4 nA)'
 set key at screen 0.5, screen 0.105 center center horizontal maxrows 2
 set grid
@@ -403,7 +404,7 @@ plot [join $series {, }]
         lappend numbers $number
     }
     set script [datablock slopes [zip $numbers $slopes]]
-    append script [footer "$name, transfer bench, tt samples, [brief $sample_cells]" 7]
+    append script [footer $name "transfer bench, tt samples, [brief $sample_cells]" 7]
     append script "set object 1 rect from graph 0, first $window_low to graph 1, first $window_high\
         behind fillcolor rgb '#e3f1e3' fillstyle solid noborder
 set xrange \[0:[expr {$count + 1}]\]
@@ -429,7 +430,7 @@ plot \$slopes using 1:2 with points pt 7 ps 0.9 lc rgb '#1f5fa8' title 'sample',
     # draw the wake-up after EN at the slow cold corner
     lassign $wake_span before after
     set script [datablock wave [dict get $wave points]]
-    append script [footer "$name, wakeup bench, $wake_corner, [brief $wake_cells]"]
+    append script [footer $name "wakeup bench, $wake_corner, [brief $wake_cells]"]
     append script "set xrange \[[expr {$before * 1e6}]:[expr {$after * 1e6}]\]
 set yrange \[-10:150\]
 set y2range \[-0.2:2.2\]

@@ -32,7 +32,7 @@ proc write_wave {path enable {stop 500e-6}} {
     set handle [open $path w]
     for {set step 0} {$step * 1e-6 <= $stop} {incr step} {
         set time [expr {$step * 1e-6}]
-        set ready [expr {$time > 300e-6 ? 1.6 : 0.0}]
+        set ready [expr {$time > 250e-6 ? 1.6 : 0.0}]
         puts $handle [format "%.6e %.6e %.6e %.6e %.6e %.6e %.6e" $time 20e-9 23.8e-9 \
             [apply $enable $time] $ready 0.0 0.8]
     }
@@ -212,7 +212,7 @@ test wake-time {time counts from EN rising at 10.5 us, IOUT in nA and READY in V
     list [format %.2f [expr {[dict get $wave start] * 1e6}]] [format %.2f [lindex $points 0 0]] \
         [format %.2f [lindex $last 0]] [format %.1f [lindex $last 1]] [format %.1f [lindex $last 2]] \
         [format %.1f [lindex $last 3]]
-} -result {10.50 -9.50 399.50 20.0 23.8 1.6}
+} -result {10.50 -9.50 289.50 20.0 23.8 1.6}
 
 test wake-edge {EN falling at 5 us and rising at 20 us starts at the rise} -body {
     set path [file join $::folder wake_edges wave.dat]
@@ -232,7 +232,7 @@ test wake-stuck {EN held low, with the solver's noise on it, fails} -body {
     plots::wake $path
 } -returnCodes error -match glob -result {EN never rises*}
 
-test wake-short {a wave that ends 290 us after EN fails} -body {
+test wake-short {a wave that ends 289.5 us after EN, short of 290 us, fails} -body {
     set path [file join $::folder wake_short wave.dat]
     write_wave $path {{time} {expr {$time > 10.2e-6 ? 1.6 : 0.0}}} 300e-6
     plots::wake $path

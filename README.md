@@ -97,16 +97,16 @@ Each transient ends once its rows are decided, about 310 us after the supply or 
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit a658c03 (`.ci/run` with an empty
-HOME, started 2026-12-24 01:37 UTC), on the schematics of the leaves with la_core simulated
+The figures below are from the clean-clone CI run of commit 71aa9d0 (`.ci/run` with an empty
+HOME, started 2026-12-24 06:12 UTC), on the schematics of the leaves with la_core simulated
 from its extracted layout, except where a row names the model. The datasheet
 (doc/datasheet.rst) holds every row with its bench and corner.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | conformance, 3 nA to 300 nA | at most 1.5 dB | 0.459 dB | ff_hot |
-| function, whole IP at 3, 30 and 300 nA | at most 10% of 123.4 nA | 2.21% | ss_cold |
-| function_tt, whole-IP slope | 47.3 to 52.3 nA/dec | 50.18 nA/dec | tt |
+| function, whole IP at 3, 30 and 300 nA | at most 10% of 123.4 nA | 2.30% | ss_cold |
+| function_tt, whole-IP slope | 47.3 to 52.3 nA/dec | 50.11 nA/dec | tt |
 | slope_tempco, 0 C and 70 C against 27 C | at most 3% | 0.98% | ss_cold |
 | intercept_spread, mean +- 3 sigma of 30 samples | -4 dB to 4 dB | -0.66 dB to 2.02 dB | tt |
 | slope_spread, mean +- 3 sigma of 30 samples | 47.3 to 52.3 nA/dec | 45.7 to 54.9 nA/dec, **not met** | tt |
@@ -125,13 +125,16 @@ The three rows marked not met stand in signoff/pending with their analysis and t
 attempts in doc/failures.rst, so `signoff run` ends in SIGNOFF OPEN for logamp and crossings
 and SIGNOFF PASS for core. The drawn core passes DRC and LVS (core.toml).
 
-That CI run took 3435 s (57 minutes) on 8 cores with 13258 s of user CPU time, so it misses
-the 30 minutes that the specification aims at: one whole-IP supply-ramp transient at ff_hot
-takes about 30 minutes on its own core (doc/failures.rst, Sign-off time). The time stands in
-signoff/pending as the project's own open item ci:time. Within that run the model bench took
-325 s of CPU time over its nine runs (three corners, each at its own temperature and at 0 C
-and 70 C, about 36 s each), seq_sim 0.33 s, and seq_flow 76.9 s (70.3 s wall). An earlier
-clean-clone CI run, of commit 53fac72, read the same results table in 3231 s.
+That CI run took 643 s (10.7 minutes) on 8 cores, with 3431 s of user and 75 s of system CPU
+time (58 minutes in all), against the specification's aim of 30 minutes and the 100 minutes of
+CPU that a 2-core machine allows (/usr/bin/time around `.ci/run`; one other ngspice run of
+this project, at the lowest priority, shared the machine throughout). The longest single runs
+were startup_slow at tt and at ff_hot, 183 s each, and the gate-level wakeup at ss_cold,
+178 s (from the start of each run to its last log line). The planted faults took 155 s, the
+model bench 412 s of CPU over its nine runs (about 46 s each), seq_sim 0.32 s and seq_flow
+88.3 s of CPU (85.7 s wall). The clean-clone run of commit a658c03, before the sequencer ran
+as its RTL and the runs were ended once their rows were decided, took 3435 s with 13258 s
+of CPU (doc/failures.rst, Sign-off time).
 
 ## Files
 
