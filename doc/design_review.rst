@@ -62,9 +62,13 @@ Findings on the plan
      - Settling with the final value taken from the last 20 us of a 400 us run reads 170 us for
        a tail whose true figure is 210 us, and a steady wrong state passes.
      - false pass on wakeup and startup
-     - 1 ms runs, a drift check against the 20 us that end 200 us earlier, and the final value
-       taken from a DC reference of the same corner and input in the same run.
-     - tests/measure.test (settle-tail, settle-stuck); wakeup at ss_cold
+     - The final value taken from a DC reference of the same corner and input in the same run;
+       settling is the last exit from the band around it, and a run whose last 20 us average
+       outside the band reads as never settled. A run without a reference keeps the drift check
+       against the 20 us that end 200 us earlier. With the reference the runs no longer need
+       1 ms and end at about 310 us (doc/failures.rst, Sign-off time).
+     - tests/measure.test (settle-tail, settle-stuck, settle-short-reference, settle-late-exit,
+       settle-short-wrong-level); wakeup at ss_cold
    * - 7
      - WAKE below 21 raises READY too early, 2 raises it during restart, 0 or 31 can wrap.
      - risks the ready flag

@@ -15,7 +15,8 @@ Crst_fanout rst_n vgnd 30f
 Ain [clk_cell rst_cell wake4 wake3 wake2 wake1 wake0] [clk_d rst_d wake4_d wake3_d wake2_d wake1_d wake0_d] seq_in
 .model seq_in adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd}
 
-* RTL in Icarus; vectors run MSB first within a port
+* RTL in Icarus; vectors run MSB first within a port. signoff copies the compiled RTL named
+* under $ROOT (build/seq/wake_seq.vvp, make seq) into each run folder.
 Aseq [clk_d rst_d wake4_d wake3_d wake2_d wake1_d wake0_d] [restart_d ready_d] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/wake_seq.vvp"]
 

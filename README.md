@@ -49,8 +49,8 @@ wrote none:
 make transfer
 ```
 
-Run the tests, which build everything (netlists, the gate-level sequencer and the layout of
-la_core), run the measurement tests and the sequencer's testbench around the model (closing on
+Run the tests, which build everything (netlists, the gate-level sequencer, its RTL for
+co-simulation and the layout of la_core), run the measurement tests and the sequencer's testbench around the model (closing on
 a line `N passed, N failed`), and run `signoff run` on every configuration in `signoff/`
 (`core.toml`, `crossings.toml` and `logamp.toml`) at once, printing each log in turn. The
 logamp configuration also runs the model bench (block benches, the fit, the model in Icarus
@@ -79,14 +79,16 @@ diode-connected pMOS as the next stage. function, startup, startup_3n, startup_b
 startup_slow and recovery_en_pulse run the sequencer as its RTL in Icarus through ngspice's
 d_cosim, with kit cells at its pins (spice/wake_seq_rtl.spice); pd, power, the leakage bench
 and wakeup, at the wake-up row's corner ss_cold, run its gate-level netlist of kit cells.
-Each transient ends once its rows are decided, about 310 us after the supply or EN rises.
+Each transient ends once its rows are decided: 310 us for a wake-up or a 10 us supply ramp,
+longer where input steps (function, 570 us), the power average (power, 400 us) or the slow
+supply ramp (startup_slow, 1.35 ms) need it.
 
 ## Pins
 
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.6 V to 2.0 V | one supply for the analog blocks and the sequencer |
-| IIN | current into the pin | 3 nA to 300 nA | electrode current; the pin sits at 0.59 V to 1.14 V over the sign-off corners (transfer) |
+| IIN | current into the pin | 3 nA to 300 nA | electrode current; the pin sits at 0.59 V to 1.14 V over the sign-off corners (transfer in the CI run below, la_core extracted) |
 | IOUT | current into the pin | 0 to 130 nA, pin at 0.5 V to VDD - 0.2 V | log-coded output, 0 while powered down and until 12.8 us to 13.5 us after restart ends (ReleaseUs of the model bench in the CI run below, la_out on its schematic) |
 | IB2 | current into the pin | 1 nA | intercept bias |
 | IB4 | current into the pin | 15 nA | gain bias and the source of every internal bias |
