@@ -12,7 +12,8 @@ Iin 0 iin dc 30n
 .control
 set wr_singlescale
 save i(Vdd) v(ready)
-tran 100n 400u
+* steps up to 1 us where the tolerances allow, in place of the print step's 100 ns cap
+tran 100n 400u 0 1u
 let idd = -i(Vdd)
 wrdata wave.dat idd v(ready)
 .endc

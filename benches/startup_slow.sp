@@ -15,7 +15,8 @@ Iin_ref 0 iin_ref dc 30n
 .control
 set wr_singlescale
 save i(Vsense) i(Vsense_ref) v(vdd) v(ready) v(xdut.restart) v(iin)
-tran 100n 1.35m
+* steps up to 1 us where the tolerances allow, in place of the print step's 100 ns cap
+tran 100n 1.35m 0 1u
 wrdata wave.dat i(Vsense) i(Vsense_ref) v(vdd) v(ready) v(xdut.restart) v(iin)
 .endc
 

@@ -317,6 +317,18 @@ Runs ended once their rows are decided
      from time 0 against 3 nA ramped with the supply, so that the pin starts at 0 V), and one
      deck would run the same two transients.
 
+Time step capped at the print step
+   ngspice caps the time step at the print step (100 ns) unless a fourth tran argument says
+   otherwise. A second clean-clone CI run (commit 2949383, with nothing else of this project
+   on the machine) took 1036 s and 5668 s of CPU against 643 s and 3506 s for commit 71aa9d0,
+   every whole-IP run about 1.8 times slower while the same startup run alone at tt took 67 s
+   against 62 s, which leaves 94 minutes of CPU close to the 100-minute mark. The two longest
+   decks now allow steps up to 1 us. Both ways at tt (signoff sim, schematic leaves, one
+   at a time): startup_slow 185 s against 147 s, settling 394.7 us against 394.8 us, READY
+   561.5 us in both, peak 77.36 nA against 77.45 nA; power 146 s against 129 s, 1.139 uW in
+   both. The function deck gained nothing (97 s against 94 s, figures within 0.1 nA) and
+   keeps the cap.
+
 Planted fault on a short run
    reversed_wake_bus is caught by wakeup_ready_window, which now runs at ss_cold alone, so
    the patched copy reruns one 310 us gate-level wakeup (about 108 s) in place of three

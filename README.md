@@ -130,11 +130,16 @@ and SIGNOFF PASS for core. The drawn core passes DRC and LVS (core.toml).
 That CI run took 643 s (10.7 minutes) on 8 cores, with 3431 s of user and 75 s of system CPU
 time (58 minutes in all), against the specification's aim of 30 minutes and the 100 minutes of
 CPU that a 2-core machine allows (/usr/bin/time around `.ci/run`; one other ngspice run of
-this project, at the lowest priority, shared the machine throughout). The longest single runs
+this project, at the lowest priority, shared the machine for nearly all of it). The longest single runs
 were startup_slow at tt and at ff_hot, 183 s each, and the gate-level wakeup at ss_cold,
 178 s (from the start of each run to its last log line). The planted faults took 155 s, the
 model bench 412 s of CPU over its nine runs (about 46 s each), seq_sim 0.32 s and seq_flow
-88.3 s of CPU (85.7 s wall). The clean-clone run of commit a658c03, before the sequencer ran
+88.3 s of CPU (85.7 s wall). A second clean-clone run, of commit 2949383 with nothing else of
+this project on the machine, took 1036 s and 5668 s of CPU (94 minutes): every whole-IP run
+was about 1.8 times slower than in the first, although the startup run alone at tt ran near its earlier
+speed (67 s against 62 s), so the CPU time varies with the machine's state by more than half. startup_slow and
+power have since taken their time steps up to 1 us (doc/failures.rst, Sign-off time). The
+clean-clone run of commit a658c03, before the sequencer ran
 as its RTL and the runs were ended once their rows were decided, took 3435 s with 13258 s
 of CPU (doc/failures.rst, Sign-off time).
 
