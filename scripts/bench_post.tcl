@@ -358,7 +358,8 @@ if {$folder eq ""} {
 }
 set procedures {transfer transfer tempco tempco function function power power pd pd leakage leakage
     wakeup settle startup settle startup_3n settle startup_slow settle
-    startup_bias settle recovery_en_high recovery_en_high recovery_en_pulse recovery_en_pulse}
+    startup_bias settle wakeup_fs settle wakeup_pin settle wakeup_bias settle
+    recovery_en_high recovery_en_high recovery_en_pulse recovery_en_pulse}
 if {![dict exists $procedures $bench]} {
     puts stderr "unknown bench $bench"
     exit 2
