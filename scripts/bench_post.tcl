@@ -167,12 +167,21 @@ proc power {folder} {
 }
 
 proc pd {folder} {
-    set wave [waveform $folder {idd ready iout}]
+    set wave [waveform $folder {idd ready iout ib2 ib4}]
     set times [dict get $wave time]
     set current [measure::window_mean $times [dict get $wave idd] 50e-6 150e-6]
     set magnitude {}
     foreach value [dict get $wave iout] { lappend magnitude [expr {abs($value)}] }
     figure idd_na [expr {$current * 1e9}]
+
+    # current that the bias pins take from their sources, which the supply current leaves out
+    set bias_total 0.0
+    foreach pin {ib2 ib4} {
+        set pin_current [measure::window_mean $times [dict get $wave $pin] 50e-6 150e-6]
+        set bias_total [expr {$bias_total + $pin_current}]
+        figure ${pin}_pd_na [expr {$pin_current * 1e9}]
+    }
+    figure ibias_pd_na [expr {$bias_total * 1e9}]
     figure ready_max_v [window_max $times [dict get $wave ready] 0 150e-6]
     figure iout_pd_na [expr {[measure::window_mean $times $magnitude 50e-6 150e-6] * 1e9}]
 }
@@ -348,6 +357,116 @@ proc recovery_en_pulse {folder} {
     figure iout_excess_pc [expr {[dict get $output charge] * 1e12}]
 }
 
+# Signal-path devices as drain and source nodes, each a name in the operating-point files
+# written by benches/analog_op.sp; vss reads 0 V. Saturation in weak inversion needs about
+# 4 U_T of V_DS, so the figure is the smallest |V_DS| of the list.
+proc signal_path_devices {} {
+    set devices {}
+    foreach {stage pins} {
+        in {ia iin da da_in ga ga_in nb nb_in db db_in ix ix}
+        ref {ia ia_ref da da_ref ga ga_ref nb nb_ref db db_ref ix iref}
+    } {
+        set inside "xstage_$stage"
+        foreach {device drain source} {
+            MF pg ga  MCA ia da  MCB nb db  MS vdd ng  MFB gb fb  MV vs sv  MBS ng sv
+            MP1 q1 p1s  MP1C pg q1  MP2 q2 p2s  MP2C pn q2
+            MN1 r1 n1s  MN1C nm r1  MN2 r2 n2s  MN2C ix r2
+        } {
+            # the input stage ties MCB's gate to VDD, so there it is a closed switch
+            if {$stage eq "in" && $device eq "MCB"} continue
+            set nodes {}
+            foreach node [list $drain $source] {
+                if {$node eq "vdd"} {
+                    lappend nodes vdd
+                } elseif {[dict exists $pins $node]} {
+                    lappend nodes [dict get $pins $node]
+                } elseif {$node in {gb vs}} {
+                    lappend nodes ${node}_$stage
+                } else {
+                    lappend nodes $inside.$node
+                }
+            }
+            lappend devices ${device}_$stage {*}$nodes
+        }
+    }
+    lappend devices MA_in da_in vs_in  MB_in db_in vs_in  MA_ref da_ref vs_ref  MB_ref db_ref vs_ref
+    foreach {device drain source} {
+        M9 iref s1  M10 ix s1  M11 d11 s2  M12 d12 s2  MC11 ib4m d11  MC12 im d12  M13 s0 s1  M14 s2 s3
+    } {
+        lappend devices $device [expr {[string match {[sd][0-9]*} $drain] ? "xmuldiv.$drain" : $drain}] \
+            xmuldiv.$source
+    }
+    lappend devices M3 xout.g xout.a1  M5 xout.d5 xout.a2  M4 xout.a1 vss  M6 xout.a2 vss
+    # MM4 is left out: its cascode's gate is the IB4 diode's, so it sits at exactly the V_DS of
+    # MI4 that it copies, about 80 mV at ss_cold, and copies without saturation
+    lappend devices MO2 vdd nb_in  MA_bias vdd ia_ref  MB_bias vdd nb_ref  MMC4 xbias.dm4 xbias.cm4
+
+    # nodes inside la_analog sit under its instance, the bench's pins at the top
+    set result {}
+    foreach {device drain source} $devices {
+        set nodes {}
+        foreach node [list $drain $source] {
+            lappend nodes [expr {$node in {iin vdd vss} ? $node : "xdut.$node"}]
+        }
+        lappend result $device {*}$nodes
+    }
+    return $result
+}
+
+# node voltages of one operating point, written by wrdata with vector names
+proc operating_point {path} {
+    if {![file exists $path]} {
+        error "missing operating-point file $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] != 2} {
+        error "$path: expected a header and one row, got [llength $lines] lines"
+    }
+    lassign $lines header row
+    set names [lrange $header 1 end]
+    set values [lrange $row 1 end]
+    if {[llength $names] != [llength $values]} {
+        error "$path: [llength $names] names against [llength $values] values"
+    }
+    set point [dict create vss 0.0]
+    foreach name $names value $values {
+        if {![string is double -strict $value]} {
+            error "$path: not a number: $value"
+        }
+        if {![regexp {^v\((.+)\)$} [string tolower $name] -> node]} {
+            error "$path: not a node voltage: $name"
+        }
+        dict set point $node $value
+    }
+    return $point
+}
+
+# smallest |V_DS| of the signal path at 3 nA and 300 nA
+proc analog_op {folder} {
+    set worst {}
+    foreach level {3n 300n} {
+        set point [operating_point [file join $folder op_$level.dat]]
+        puts "V_DS at IIN = $level, mV:"
+        foreach {device drain source} [signal_path_devices] {
+            foreach node [list $drain $source] {
+                if {![dict exists $point $node]} {
+                    error "op_$level.dat has no node $node (device $device)"
+                }
+            }
+            set vds [expr {abs([dict get $point $drain] - [dict get $point $source]) * 1e3}]
+            puts [format "  %-8s %7.1f" $device $vds]
+            if {$worst eq "" || $vds < [lindex $worst 0]} {
+                set worst [list $vds $device $level]
+            }
+        }
+    }
+    lassign $worst vds device level
+    puts "tightest: $device at IIN = $level"
+    figure min_vds_mv $vds
+}
+
 lassign $argv bench folder
 if {$folder eq ""} {
     if {![info exists env(SIGNOFF_DIR)]} {
@@ -359,7 +478,7 @@ if {$folder eq ""} {
 set procedures {transfer transfer tempco tempco function function power power pd pd leakage leakage
     wakeup settle startup settle startup_3n settle startup_slow settle
     startup_bias settle wakeup_fs settle wakeup_pin settle wakeup_bias settle
-    recovery_en_high recovery_en_high recovery_en_pulse recovery_en_pulse}
+    recovery_en_high recovery_en_high recovery_en_pulse recovery_en_pulse analog_op analog_op}
 if {![dict exists $procedures $bench]} {
     puts stderr "unknown bench $bench"
     exit 2

@@ -62,6 +62,50 @@ test function-garbled {a garbled number fails} -body {
     post function function_garbled
 } -returnCodes error -match glob -result {*not a number: 7.1O8e-08*}
 
+puts "EN held low"
+
+# 2.5 nA of supply, 0.9 nA into IB2 and 14.5 nA into IB4 over 50 us to 150 us
+test pd-known {power-down reads the supply and each bias pin apart} -body {
+    set figures [post pd pd_known]
+    list [near [dict get $figures idd_na] 2.5 0.01] [near [dict get $figures ib2_pd_na] 0.9 0.01] \
+        [near [dict get $figures ib4_pd_na] 14.5 0.01] [near [dict get $figures ibias_pd_na] 15.4 0.01]
+} -result {1 1 1 1}
+
+test pd-short {a wave without the IB4 column fails} -body {
+    post pd pd_short
+} -returnCodes error -match glob -result {*expected 6 columns, got 5*}
+
+test pd-missing {a missing data file fails} -body {
+    post pd no_such_case
+} -returnCodes error -match glob -result {*missing data file*}
+
+puts "operating points of the signal path"
+
+# every |V_DS| 500 mV or more but M12 at 150 mV at one input and MN2C_in at 120 mV at the other
+test op-known {the tightest device is found at 300 nA} -body {
+    set output [exec env SIGNOFF_VDD=1.8 tclsh [file join $::root scripts bench_post.tcl] analog_op \
+        [file join $::cases op_known]]
+    list [regexp {min_vds_mv = 120\n?$} $output] [regexp {tightest: MN2C_in at IIN = 300n} $output]
+} -result {1 1}
+
+test op-swapped {the tightest device is found at 3 nA} -body {
+    set output [exec env SIGNOFF_VDD=1.8 tclsh [file join $::root scripts bench_post.tcl] analog_op \
+        [file join $::cases op_swapped]]
+    list [regexp {min_vds_mv = 120\n?$} $output] [regexp {tightest: MN2C_in at IIN = 3n} $output]
+} -result {1 1}
+
+test op-garbled {a garbled number fails} -body {
+    post analog_op op_garbled
+} -returnCodes error -match glob -result {*not a number: 2.4O0e+01*}
+
+test op-short {a missing node fails} -body {
+    post analog_op op_short
+} -returnCodes error -match glob -result {*has no node xdut.xout.a2*}
+
+test op-missing {a missing operating-point file fails} -body {
+    post analog_op no_such_case
+} -returnCodes error -match glob -result {*missing operating-point file*}
+
 puts "EN held high"
 
 # output 23.8 nA (1 - exp(-(t - 500 us) / 50 us)), input step at 21 us:
