@@ -18,6 +18,8 @@ module transfer_tb;
   logic       ready;
   string      inputs;
   string      outputs;
+  string      wave;
+  real        stop_us = 260.0;
   int         source;
   int         sink;
   int         count = 0;
@@ -32,12 +34,44 @@ module transfer_tb;
 
   always #(Period / 2) clk = ~clk;
 
-  initial begin
-    if (!$value$plusargs("inputs=%s", inputs) || !$value$plusargs("outputs=%s", outputs)) begin
-      $display("error: +inputs=FILE and +outputs=FILE are needed");
+  // EN rises at 10 us, between rising clock edges at 5 us and 15 us as in the whole-IP benches,
+  // and IOUT, restart and EN are written every 100 ns, halfway between the model's steps
+  task automatic wake_up();
+    if (!$value$plusargs("level=%f", iin) || iin <= 0.0) begin
+      $display("error: +wave=FILE needs +level=AMPERES above 0");
       $fatal(1);
     end
+    void'($value$plusargs("stop_us=%f", stop_us));
+    sink = $fopen(wave, "w");
+    if (sink == 0) begin
+      $display("error: cannot write %s", wave);
+      $fatal(1);
+    end
+    fork
+      begin
+        #(Period);
+        en = 1'b1;
+      end
+      begin
+        #50.0;
+        while ($realtime < stop_us * 1000.0) begin
+          $fdisplay(sink, "%.5e %.6e %0d %0d", $realtime * 1.0e-9, iout, dut.restart, en);
+          #100.0;
+        end
+      end
+    join
+    $fclose(sink);
+    $display("model wake-up at %g A: %0d us written", iin, $rtoi(stop_us));
+    $finish;
+  endtask
+
+  initial begin
     void'($value$plusargs("vdd=%f", vdd));
+    if ($value$plusargs("wave=%s", wave)) wake_up();
+    if (!$value$plusargs("inputs=%s", inputs) || !$value$plusargs("outputs=%s", outputs)) begin
+      $display("error: +inputs=FILE and +outputs=FILE, or +wave=FILE, are needed");
+      $fatal(1);
+    end
     source = $fopen(inputs, "r");
     if (source == 0) begin
       $display("error: cannot read %s", inputs);

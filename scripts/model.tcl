@@ -10,8 +10,11 @@ set root [pwd]
 set run $env(SIGNOFF_DIR)
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unknown"}]
 set full_scale 123.4e-9
+set band 2.47e-9
 set bias_ib2 1e-9
 set bias_ib4 15e-9
+set levels {3n 3e-9 30n 3e-8 300n 3e-7}
+set wake_length 250e-6
 
 proc figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
@@ -49,7 +52,8 @@ proc column {rows index} {
 }
 
 # probe the wires between the blocks of la_analog
-set analog [netlist::read_file [file join $root spice la_analog.spice]]
+set plain [netlist::read_file [file join $root spice la_analog.spice]]
+set analog $plain
 set cells [netlist::read_file $env(SIGNOFF_NETLIST)]
 set probes {}
 foreach {instance port} {Xmuldiv ix Xmuldiv iref Xbias ib4m Xout im} {
@@ -62,21 +66,16 @@ regsub {\.subckt la_analog } $analog {.subckt la_analog_probed } analog
 regsub {\.ends la_analog} $analog {.ends la_analog_probed} analog
 set analog [netlist::add_ports $analog la_analog_probed $probes]
 
-# fixtures of the analog blocks, static and with a restart pulse at 20 us
+# fixture of the analog blocks, probed and static
 set fixture [netlist::read_file [file join $root benches fixture_analog.spice]]
-if {![regsub -line {^\.include .*la_analog\.spice\s*$} $fixture {} fixture]
-        || ![regsub -line {^(Xdut .*) la_analog\s*$} $fixture "\\1 [join $probes] la_analog_probed" fixture]} {
-    error "benches/fixture_analog.spice has no la_analog include or Xdut line"
+if {![regsub -line {^\.include .*la_analog\.spice\s*$} $fixture {} fixture]} {
+    error "benches/fixture_analog.spice has no la_analog include"
 }
-write_file [file join $run fixture.spice] "$analog\n$fixture\n"
-set pulse $fixture
-if {![regsub -line {^Vrestart restart 0 .*$} $pulse \
-        "Vrestart restart 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)" pulse]
-        || ![regsub -line {^Vrestartb restart_b 0 .*$} $pulse \
-        "Vrestartb restart_b 0 pwl(0 0 20u 0 20.01u {vdd})" pulse]} {
-    error "benches/fixture_analog.spice has no restart sources"
+set probed $fixture
+if {![regsub -line {^(Xdut .*) la_analog\s*$} $probed "\\1 [join $probes] la_analog_probed" probed]} {
+    error "benches/fixture_analog.spice has no Xdut line"
 }
-write_file [file join $run fixture_settle.spice] "$analog\n$pulse\n"
+write_file [file join $run fixture.spice] "$analog\n$probed\n"
 
 proc deck_text {name} {
     netlist::read_file [file join $::root benches model $name.sp]
@@ -119,23 +118,25 @@ set release [fit::rise_time [column $rows 0] [column $rows 1] 10e-6 [expr {0.5 *
 puts [format "mirror fit: ratio %.4f, top %.4g nA%s, released %.3g us after restart" $mirror \
     [expr {$out_max * 1e9}] [expr {$clipped ? "" : " (no clip in the sweep)"}] [expr {$release * 1e6}]]
 
-# input loop settling after restart
-run_deck settle [deck_text settle]
-set taus {}
-foreach level {3n 30n 300n} {
-    set rows [measure::read_table [file join $run settle_$level.dat] 2]
-    set tau [fit::time_constant [column $rows 0] [column $rows 1] 20e-6]
-    lappend taus $tau
-    puts [format "input loop at %s: time constant %.3g us" $level [expr {$tau * 1e6}]]
-}
-
 # reset release of la_pwr
 set log [run_deck pwr_wake [deck_text ../blocks/pwr_wake]]
 if {![regexp -line {^reset_delay_us\s*=\s*(\S+)} $log -> reset_delay]} {
     error "pwr_wake.log has no reset_delay_us"
 }
 
-# parameters for the model
+# transistor transfer of la_analog, as the transfer bench runs it
+set transfer [deck_text ../transfer]
+regsub -line {^\.include fixture_analog\.spice\s*$} $transfer "$plain\n$fixture" transfer
+run_deck transistors $transfer
+set rows [measure::read_table [file join $run transfer.dat] 3]
+set inputs [column $rows 1]
+set transistors [column $rows 2]
+set transfer_points {}
+foreach input $inputs output $transistors {
+    lappend transfer_points [list $input $output]
+}
+
+# parameters of the transfer and the delays
 set parameters [dict create \
     IrefNa [expr {$reference * 1e9}] \
     SlopeRatio [dict get $stage ratio] \
@@ -146,38 +147,113 @@ set parameters [dict create \
     MulExponent [dict get $multiplier exponent] \
     Mirror $mirror \
     OutMaxNa [expr {$out_max * 1e9}] \
-    Tau3nUs [expr {[lindex $taus 0] * 1e6}] \
-    Tau30nUs [expr {[lindex $taus 1] * 1e6}] \
-    Tau300nUs [expr {[lindex $taus 2] * 1e6}] \
     ResetUs $reset_delay \
     ReleaseUs [expr {$release * 1e6}]]
-write_file [file join $run params.svh] "// model parameters at $corner, written by scripts/model.tcl\n[fit::parameter_list $parameters]\n"
+
+proc write_parameters {parameters} {
+    global run corner
+    write_file [file join $run params.svh] \
+        "// model parameters at $corner, written by scripts/model.tcl\n[fit::parameter_list $parameters]\n"
+}
+
+proc compile_model {} {
+    global root run
+    puts "compiling the model"
+    exec iverilog -g2012 -I $run -o [file join $run model.vvp] [file join $root model logamp.sv] \
+        [file join $root rtl wake_seq.sv] [file join $root model transfer_tb.sv] 2>@1
+}
+
+# Wake the model at one input, EN rising 10 us into the run as model/transfer_tb.sv has it;
+# returns a dict of time, iout, en and restart_fall
+proc model_wake {name level} {
+    global run env wake_length
+    set path [file join $run $name.dat]
+    puts "waking the model at $level A"
+    exec vvp -n [file join $run model.vvp] +wave=$path +level=$level \
+        +stop_us=[expr {10.0 + $wake_length * 1e6}] +vdd=$env(SIGNOFF_VDD) 2>@1
+    lassign [fit::wake_table $path 4] times iout restart en
+    set en [measure::crossing $times $en 0.5 rise]
+    set fall [measure::crossing $times $restart 0.5 fall]
+    if {$en eq "" || $fall eq ""} {
+        error "EN never rises or restart never falls in the model's wake-up at $level A"
+    }
+    return [dict create time $times iout $iout en $en restart_fall $fall]
+}
+
+# The model's own EN and restart edges come from its sequencer. They are snapped to 0.1 us,
+# since the model's samples lie 50 ns off its steps.
+write_parameters $parameters
+compile_model
+set edges [model_wake model_edges 3e-9]
+set en_rise [expr {round([dict get $edges en] * 1e7) * 1e-7}]
+set restart_fall [expr {round([dict get $edges restart_fall] * 1e7) * 1e-7}]
+puts [format "model: EN rises at %.2f us and restart falls %.2f us later" \
+    [expr {$en_rise * 1e6}] [expr {($restart_fall - $en_rise) * 1e6}]]
+
+# la_analog through the same EN and restart, with 10 ns edges
+set driven $fixture
+foreach {source line} {
+    Ven "Ven en 0 pwl(0 0 {en_rise} 0 {en_rise + 10n} {vdd})"
+    Venb "Venb en_b 0 pwl(0 {vdd} {en_rise} {vdd} {en_rise + 10n} 0)"
+    Vrestart "Vrestart restart 0 pwl(0 {vdd} {restart_fall} {vdd} {restart_fall + 10n} 0)"
+    Vrestartb "Vrestartb restart_b 0 pwl(0 0 {restart_fall} 0 {restart_fall + 10n} {vdd})"
+} {
+    if {![regsub -line "^$source \\S+ 0 .*\$" $driven $line driven]} {
+        error "benches/fixture_analog.spice has no $source source"
+    }
+}
+append driven [format ".param en_rise=%.6g restart_fall=%.6g\n" $en_rise $restart_fall]
+append driven [format ".csparam en_rise=%.6g restart_fall=%.6g wake_stop=%.6g\n" \
+    $en_rise $restart_fall [expr {$en_rise + $wake_length}]]
+write_file [file join $run fixture_wake.spice] "$plain\n$driven"
+run_deck wake [deck_text wake]
+
+# wake-up law at each level from IOUT after restart falls
+set circuit_waves [dict create]
+foreach {level input} $levels {
+    lassign [fit::wake_table [file join $run wake_$level.dat] 3] times values en
+    set en [measure::crossing $times $en [expr {$env(SIGNOFF_VDD) / 2.0}] rise]
+    if {$en eq ""} {
+        error "EN never rises in wake_$level.dat"
+    }
+    set final [lindex [fit::rows_at $transfer_points [list $input]] 0 1]
+    set shifted {}
+    foreach time $times {
+        lappend shifted [expr {$time - $restart_fall - 5e-9}]
+    }
+    set law [fit::settling $shifted $values $final $release $band]
+    puts [format "wake-up at %s: bump %.3f of %.1f us, recovery %.1f us after restart with\
+rise %.2f us, spike %.3f of %.1f us, tail %.3f of %.1f us (trimmed by %.3f), settled %.1f us after restart" \
+        $level [dict get $law bump] [expr {[dict get $law bump_tau] * 1e6}] \
+        [expr {[dict get $law delay] * 1e6}] [expr {[dict get $law rise] * 1e6}] \
+        [dict get $law spike] [expr {[dict get $law spike_tau] * 1e6}] [dict get $law tail] \
+        [expr {[dict get $law tail_tau] * 1e6}] [dict get $law trim] [expr {[dict get $law settle] * 1e6}]]
+    lassign [fit::bin_means $times $values 0.5e-6] middles means
+    dict set circuit_waves $level [dict create time $times iout $values en $en final $final \
+        mean_peak [tcl::mathfunc::max {*}$means]]
+    dict set parameters Bump${level} [dict get $law bump]
+    dict set parameters BumpTau${level}Us [expr {[dict get $law bump_tau] * 1e6}]
+    dict set parameters Delay${level}Us [expr {[dict get $law delay] * 1e6}]
+    dict set parameters Rise${level}Us [expr {[dict get $law rise] * 1e6}]
+    dict set parameters Spike${level} [dict get $law spike]
+    dict set parameters SpikeTau${level}Us [expr {[dict get $law spike_tau] * 1e6}]
+    dict set parameters Tail${level} [dict get $law tail]
+    dict set parameters TailTau${level}Us [expr {[dict get $law tail_tau] * 1e6}]
+}
+
+# parameters for the model
+write_parameters $parameters
 dict for {name value} $parameters {
     puts "param_[string tolower [regsub -all {([a-z0-9])([A-Z])} $name {\1_\2}]] = [format %.6g $value]"
 }
-
-# transistor transfer of la_analog, as the transfer bench runs it
-set fixture [netlist::read_file [file join $root benches fixture_analog.spice]]
-regsub -line {^\.include .*la_analog\.spice\s*$} $fixture {} fixture
-set transfer [deck_text ../transfer]
-regsub -line {^\.include fixture_analog\.spice\s*$} $transfer "[netlist::read_file [file join $root spice la_analog.spice]]\n$fixture" transfer
-run_deck transistors $transfer
-set rows [measure::read_table [file join $run transfer.dat] 3]
-set inputs [column $rows 1]
-set transistors [column $rows 2]
+compile_model
 
 # run the model in Icarus over a list of inputs
 proc run_model {name inputs} {
-    global root run env
+    global run env
     write_file [file join $run $name.in] "[join $inputs \n]\n"
-    set image [file join $run model.vvp]
-    if {![file exists $image]} {
-        puts "compiling the model"
-        exec iverilog -g2012 -I $run -o $image [file join $root model logamp.sv] \
-            [file join $root rtl wake_seq.sv] [file join $root model transfer_tb.sv] 2>@1
-    }
     puts "running the model over [llength $inputs] inputs"
-    set output [exec vvp -n $image +inputs=[file join $run $name.in] \
+    set output [exec vvp -n [file join $run model.vvp] +inputs=[file join $run $name.in] \
         +outputs=[file join $run $name.out] +vdd=$env(SIGNOFF_VDD) 2>@1]
     puts $output
     set rows [measure::read_table [file join $run $name.out] 2]
@@ -228,3 +304,46 @@ puts [format "circuit from 300 pA to 1 uA: %.4g nA a decade, model within %.3g%%
     [expr {[dict get $circuit_fit slope] * 1e9}] $wide_agreement [expr {$wide_input * 1e9}]]
 figure circuit_conformance_wide_db [dict get $circuit_fit conformance_db]
 figure agreement_wide_pct $wide_agreement
+
+# Settling from EN's midpoint into the band around each one's own DC output at the input, and
+# the peak after restart; a run that ends outside the band reads as its length after EN
+proc wake_figures {wave final} {
+    set result [measure::settle_time [dict get $wave time] [dict get $wave iout] [dict get $wave en] \
+        $::band final $final]
+    if {![dict get $result settled]} {
+        puts "output has not settled: [dict get $result reason]"
+    }
+    return [list [expr {[dict get $result time] * 1e6}] \
+        [expr {[tcl::mathfunc::max {*}[dict get $wave iout]] * 1e9}]]
+}
+
+# wake-up of the model against la_analog, on the same EN and restart edges
+set model_rows {}
+foreach input $inputs value $model {
+    lappend model_rows [list $input $value]
+}
+foreach {level input} $levels {
+    set wave [model_wake model_wake_$level $input]
+    set model_final [lindex [fit::rows_at $model_rows [list $input]] 0 1]
+    set circuit [dict get $circuit_waves $level]
+    set figures($level) [concat [wake_figures $circuit [dict get $circuit final]] \
+        [wake_figures $wave $model_final] [expr {[dict get $circuit mean_peak] * 1e9}]]
+}
+puts "wake-up: settling from EN into +-[format %.3g [expr {$band * 1e9}]] nA of each one's DC output,\
+and the peaks of IOUT (the circuit's of 0.5 us means in the last column, without the glitch at release)"
+puts [format "%6s %12s %12s %12s %12s %12s" "Iin" "circuit us" "model us" "circuit nA" "model nA" "means nA"]
+foreach {level input} $levels {
+    lassign $figures($level) circuit_settle circuit_peak model_settle model_peak mean_peak
+    puts [format "%6s %12.1f %12.1f %12.2f %12.2f %12.2f" $level $circuit_settle $model_settle \
+        $circuit_peak $model_peak $mean_peak]
+}
+lassign $figures(3n) circuit_settle circuit_peak model_settle
+figure settle_circuit_us $circuit_settle
+figure settle_model_us $model_settle
+figure settle_agreement_us [expr {abs($model_settle - $circuit_settle)}]
+foreach level {3n 300n} {
+    lassign $figures($level) circuit_settle circuit_peak model_settle model_peak mean_peak
+    figure iout_peak_circuit_${level}_na $circuit_peak
+    figure iout_peak_circuit_means_${level}_na $mean_peak
+    figure iout_peak_model_${level}_na $model_peak
+}

@@ -91,36 +91,142 @@ test mirror-empty {a mirror sweep outside the fit range is an error} -body {
     fit::mirror {1e-6 2e-6} {1e-6 2e-6} 15e-9 135e-9
 } -returnCodes error -match glob -result {*0 points*}
 
-# first-order step of known time constant, rising and falling
-proc step_response {tau from to} {
+# exponential excess of known amplitude and time constant
+proc exponential {amplitude tau} {
     set times {}
     set values {}
-    for {set step 0} {$step <= 5000} {incr step} {
-        set time [expr {$step * 0.2e-6}]
+    for {set step 0} {$step <= 400} {incr step} {
+        set time [expr {$step * 0.5e-6}]
         lappend times $time
-        if {$time < 100e-6} {
-            lappend values $from
-        } else {
-            lappend values [expr {$to + ($from - $to) * exp(-($time - 100e-6) / $tau)}]
-        }
+        lappend values [expr {$amplitude * exp(-$time / $tau)}]
     }
     return [list $times $values]
 }
 
-test tau-rising {a rising first-order step returns its time constant} -body {
-    lassign [step_response 30e-6 0 25e-9] times values
-    near [fit::time_constant $times $values 100e-6] 30e-6 0.01
-} -result 1
+test decay-known {the decay fit returns a known amplitude and time constant} -body {
+    lassign [exponential 12e-9 40e-6] times values
+    lassign [fit::decay $times $values 0.1e-9 7e-9] amplitude tau
+    list [near $amplitude 12e-9 1e-6] [near $tau 40e-6 1e-6]
+} -result {1 1}
 
-test tau-falling {a falling step returns the same time constant} -body {
-    lassign [step_response 12e-6 80e-9 20e-9] times values
-    near [fit::time_constant $times $values 100e-6] 12e-6 0.01
-} -result 1
+test decay-negative {an excess below the final value keeps its sign} -body {
+    lassign [exponential -6e-9 25e-6] times values
+    lassign [fit::decay $times $values 0.1e-9 7e-9] amplitude tau
+    list [near $amplitude -6e-9 1e-6] [near $tau 25e-6 1e-6]
+} -result {1 1}
 
-test tau-unsettled {a step still moving at the end is an error} -body {
-    lassign [step_response 600e-6 0 25e-9] times values
-    fit::time_constant $times $values 100e-6
-} -returnCodes error -match glob -result {*not settled*}
+test decay-growing {a growing excess is an error} -body {
+    lassign [exponential 0.5e-9 -100e-6] times values
+    fit::decay $times $values 0.1e-9 7e-9
+} -returnCodes error -match glob -result {*grows*}
+
+test bin-means-glitch {0.5 us means spread a 10 ns glitch over its bin} -body {
+    set times {0 1e-6 1.2e-6 1.2001e-6 1.2099e-6 1.21e-6 3e-6}
+    set values {20e-9 20e-9 20e-9 70e-9 70e-9 20e-9 20e-9}
+    lassign [fit::bin_means $times $values 0.5e-6] middles means
+    list [llength $means] [format %.3g [lindex $middles 2]] [format %.4g [expr {[lindex $means 2] * 1e9}]] \
+        [format %.4g [expr {[lindex $means 1] * 1e9}]]
+} -result {6 1.25e-06 20.99 20}
+
+# IOUT of a known law on a 0.1 us grid from 35 us before restart falls to 215 us after it
+proc wake_response {law {final 23e-9}} {
+    set times {}
+    for {set step -350} {$step <= 2150} {incr step} {
+        lappend times [expr {$step * 0.1e-6}]
+    }
+    return [list $times [fit::settling_response $law $final 13e-6 $times]]
+}
+
+proc settle_of {times values {final 23e-9}} {
+    dict get [measure::settle_time $times $values 0.0 2.47e-9 final $final] time
+}
+
+set spiked {delay 30e-6 rise 1e-6 spike 1.5 spike_tau 6e-6 tail 0.4 tail_tau 50e-6}
+
+test settling-known {the law fitted to a known law settles and peaks with it and keeps its tail} -body {
+    lassign [wake_response $spiked] times values
+    set law [fit::settling $times $values 23e-9 13e-6 2.47e-9]
+    set fitted [fit::settling_response $law 23e-9 13e-6 $times]
+    list [expr {abs([settle_of $times $fitted] - [settle_of $times $values]) < 0.2e-6}] \
+        [near [tcl::mathfunc::max {*}$fitted] [tcl::mathfunc::max {*}$values] 0.01] \
+        [near [dict get $law delay] 30e-6 0.02] [near [dict get $law tail] 0.4 0.1] \
+        [near [dict get $law tail_tau] 50e-6 0.1] [expr {[dict get $law spike] > 0.5}]
+} -result {1 1 1 1 1 1}
+
+test settling-bump {a bump after release keeps its peak and charge} -body {
+    lassign [wake_response [dict merge $spiked {bump 2.0 bump_tau 5e-6}]] times values
+    set law [fit::settling $times $values 23e-9 13e-6 2.47e-9]
+    list [near [dict get $law bump] 2.0 0.1] [near [dict get $law bump_tau] 5e-6 0.1] \
+        [near [dict get $law tail_tau] 50e-6 0.1]
+} -result {1 1 1}
+
+test settling-slow-tail {a tail twice as slow is fitted twice as slow} -body {
+    lassign [wake_response [dict replace $spiked tail_tau 100e-6]] times values
+    set law [fit::settling $times $values 23e-9 13e-6 2.47e-9]
+    list [near [dict get $law tail] 0.4 0.1] [near [dict get $law tail_tau] 100e-6 0.1]
+} -result {1 1}
+
+test settling-creep {a slow creep from below is a negative tail} -body {
+    set creep {delay 20e-6 rise 1e-6 spike 0 spike_tau 1e-6 tail -0.3 tail_tau 60e-6}
+    lassign [wake_response $creep] times values
+    set law [fit::settling $times $values 23e-9 13e-6 2.47e-9]
+    list [near [dict get $law tail] -0.3 0.05] [near [dict get $law tail_tau] 60e-6 0.05] \
+        [near [dict get $law rise] 1e-6 0.3] [expr {[dict get $law trim] > 0.95 && [dict get $law trim] < 1.05}]
+} -result {1 1 1 1}
+
+test settling-first-order {a first-order step keeps its time constant and gets no tail} -body {
+    set step {delay 20e-6 rise 20e-6 spike 0 spike_tau 20e-6 tail 0 tail_tau 20e-6}
+    lassign [wake_response $step] times values
+    set law [fit::settling $times $values 23e-9 13e-6 2.47e-9]
+    list [near [dict get $law rise] 20e-6 0.02] [dict get $law tail] [dict get $law spike]
+} -result {1 0.0 0.0}
+
+test settling-recorded {la_analog at tt and 3 nA: the law settles and peaks with it, its bump apart} -body {
+    lassign [fit::wake_table [file join $cases model_wake_tt_3n.dat] 3] times values
+    set shifted {}
+    foreach time $times {
+        lappend shifted [expr {$time - 45.005e-6}]
+    }
+    set law [fit::settling $shifted $values 23.358e-9 13.47e-6 2.47e-9]
+    set fitted [fit::settling_response $law 23.358e-9 13.47e-6 $shifted]
+    list [format %.1f [expr {[dict get $law settle] * 1e6}]] \
+        [format %.1f [expr {[settle_of $shifted $fitted 23.358e-9] * 1e6}]] \
+        [format %.1f [expr {[dict get $law peak] * 1e9}]] \
+        [expr {[dict get $law delay] > 35e-6 && [dict get $law delay] < 38e-6}] \
+        [format %.2f [dict get $law bump]] [expr {[tcl::mathfunc::max {*}$fitted] < 32e-9}]
+} -result {98.9 98.9 31.3 1 1.15 1}
+
+test settling-unsettled {an output still outside the band at the end is an error} -body {
+    lassign [wake_response [dict replace $spiked tail_tau 600e-6]] times values
+    fit::settling $times $values 23e-9 13e-6 2.47e-9
+} -returnCodes error -match glob -result {*has not settled*}
+
+test settling-garbled {a sample that is not a number is an error} -body {
+    lassign [wake_response $spiked] times values
+    fit::settling $times [lreplace $values 500 500 nan] 23e-9 13e-6 2.47e-9
+} -returnCodes error -match glob -result {*not a number: nan}
+
+test settling-short {unequal time and output lists are an error} -body {
+    lassign [wake_response $spiked] times values
+    fit::settling $times [lrange $values 1 end] 23e-9 13e-6 2.47e-9
+} -returnCodes error -match glob -result {*matching time and output lists*}
+
+test settling-no-final {a final value of zero is an error} -body {
+    lassign [wake_response $spiked] times values
+    fit::settling $times $values 0 13e-6 2.47e-9
+} -returnCodes error -match glob -result {*positive final value*}
+
+test wake-table-garbled {a garbled wake-up table is an error} -body {
+    fit::wake_table [file join $cases model_wake_garbled.dat] 3
+} -returnCodes error -match glob -result {*not a number: nan}
+
+test wake-table-backwards {a wake-up table whose time runs back is an error} -body {
+    fit::wake_table [file join $cases model_wake_backwards.dat] 3
+} -returnCodes error -match glob -result {*time does not rise at 1e-06 s}
+
+test wake-table-missing {a missing wake-up table is an error} -body {
+    fit::wake_table [file join $cases model_wake_none.dat] 3
+} -returnCodes error -match glob -result {missing data file*}
 
 test agreement-order {the worst difference is found in either order} -body {
     set first [fit::agreement {1 2 3} {10e-9 20e-9 30e-9} {10e-9 26.17e-9 30e-9}]
@@ -202,5 +308,60 @@ test model-missing-input {a missing input list stops the model run} -body {
     set output [exec vvp -n [file join $folder model.vvp] +inputs=[file join $cases missing.in] \
         +outputs=[file join $folder none.out] 2>@1]
 } -returnCodes error -match glob -result {*cannot read*}
+
+# wake the model in Icarus at 3 nA with a parameter list; returns {times iout} after restart falls
+proc model_wake {name parameters} {
+    global here work
+    set folder [file join $work $name]
+    file mkdir $folder
+    set handle [open [file join $folder params.svh] w]
+    puts $handle [fit::parameter_list $parameters]
+    close $handle
+    puts "waking the model with $name parameters"
+    exec iverilog -g2012 -I $folder -o [file join $folder model.vvp] \
+        [file join $here .. model logamp.sv] [file join $here .. rtl wake_seq.sv] \
+        [file join $here .. model transfer_tb.sv] 2>@1
+    exec vvp -n [file join $folder model.vvp] +wave=[file join $folder wake.dat] +level=3e-9 \
+        +stop_us=260 +vdd=1.8
+    lassign [fit::wake_table [file join $folder wake.dat] 4] times iout restart
+    set fall [measure::crossing $times $restart 0.5 fall]
+    set shifted {}
+    foreach time $times {
+        lappend shifted [expr {$time - $fall}]
+    }
+    return [list $shifted $iout]
+}
+
+set recovery {Bump3n 0.5 BumpTau3nUs 5 Delay3nUs 30 Rise3nUs 1 Spike3n 1.5 SpikeTau3nUs 6
+    Tail3n 0.4 TailTau3nUs 50 ResetUs 4.8 ReleaseUs 13}
+
+# IOUT at the first sample after a time
+proc value_after {times values at} {
+    foreach time $times value $values {
+        if {$time >= $at} { return $value }
+    }
+}
+
+test model-wake-law {the model wakes up as the fit's law says} -body {
+    lassign [model_wake recovery [dict merge $nominal $recovery]] times iout
+    set final [expr {15e-9 * log(3.0) / log(2.0)}]
+    set law [dict create bump 0.5 bump_tau 5e-6 delay 30e-6 rise 1e-6 spike 1.5 spike_tau 6e-6 \
+        tail 0.4 tail_tau 50e-6]
+    set expected [fit::settling_response $law $final 13e-6 $times]
+    list [expr {abs([settle_of $times $iout $final] - [settle_of $times $expected $final]) < 0.3e-6}] \
+        [near [tcl::mathfunc::max {*}$iout] [tcl::mathfunc::max {*}$expected] 0.02] \
+        [near [value_after $times $iout 18e-6] [value_after $times $expected 18e-6] 0.03] \
+        [format %.2f [expr {[lindex $iout end] / [lindex $expected end]}]]
+} -result {1 1 1 1.00}
+
+test model-wake-tail-sign {a negative tail makes the model creep up from below} -body {
+    lassign [model_wake creep [dict merge $nominal $recovery {Bump3n 0 Spike3n 0 Tail3n -0.3}]] times iout
+    set final [expr {15e-9 * log(3.0) / log(2.0)}]
+    list [expr {[tcl::mathfunc::max {*}$iout] < $final}] [expr {[settle_of $times $iout $final] > 60e-6}]
+} -result {1 1}
+
+test model-wake-no-level {a wake-up without an input level stops the model run} -body {
+    exec vvp -n [file join $work recovery model.vvp] +wave=[file join $work recovery none.dat]
+} -returnCodes error -match glob -result {*needs +level*}
 
 cleanupTests
