@@ -180,9 +180,9 @@ T {s1 at least 0.15 V below VDD at ff_hot} 2360 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 160 0 0 {name=M18 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2320 130 0 1 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 2320 190 0 1 {name=l126 lab=s0}
-C {devices/lab_pin.sym} 2280 160 0 0 {name=l127 lab=restart}
+C {devices/lab_pin.sym} 2280 160 0 0 {name=l127 lab=en_b}
 C {devices/lab_pin.sym} 2320 160 0 1 {name=l128 lab=vdd}
-T {the one switch of s1, open in power-down and restart, hvt for low leakage} 2360 150 0 0 0.2 0.2 {}
+T {the one switch of s1, open in power-down only, hvt for low leakage} 2360 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 320 0 0 {name=M14 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2320 290 0 1 {name=l129 lab=s3}
 C {devices/lab_pin.sym} 2320 350 0 1 {name=l130 lab=s2}
@@ -220,9 +220,9 @@ T {join ix and iref during restart} 3160 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 320 0 0 {name=M19 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 290 0 1 {name=l151 lab=iref}
 C {devices/lab_pin.sym} 3120 350 0 1 {name=l152 lab=vss}
-C {devices/lab_pin.sym} 3080 320 0 0 {name=l153 lab=restart}
+C {devices/lab_pin.sym} 3080 320 0 0 {name=l153 lab=en_b}
 C {devices/lab_pin.sym} 3120 320 0 1 {name=l154 lab=vss}
-T {holds both gates low in power-down and restart (restart joins them): after a supply ramp they start below their level, where the diodes pull them up fast} 3160 310 0 0 0.2 0.2 {}
+T {holds both gates low in power-down: at EN they start below their level, where the diodes pull them up fast} 3160 310 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3100 600 0 0 {name=CW_s1 value=15f}
 C {devices/lab_pin.sym} 3100 570 0 1 {name=l155 lab=s1}
 C {devices/lab_pin.sym} 3100 630 0 1 {name=l156 lab=vss}
@@ -244,3 +244,16 @@ C {devices/lab_pin.sym} 3850 630 0 1 {name=l166 lab=vss}
 C {devices/capa.sym} 4000 600 0 0 {name=CW_d12 value=5f}
 C {devices/lab_pin.sym} 4000 570 0 1 {name=l167 lab=d12}
 C {devices/lab_pin.sym} 4000 630 0 1 {name=l168 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 900 0 0 {name=MRK W=4 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 870 0 1 {name=lrk_1 lab=iref}
+C {devices/lab_pin.sym} 3080 900 0 0 {name=lrk_2 lab=im}
+C {devices/lab_pin.sym} 3120 930 0 1 {name=lrk_3 lab=rk}
+C {devices/lab_pin.sym} 3120 900 0 1 {name=lrk_4 lab=vss}
+T {4/2.5 on the output diode: about 75 nA while restart joins the gates, since Iout is then 2 Ib4} 3160 870 0 0 0.2 0.2 {}
+T {so iref and ix sit just below their level, and s2, fb, d11 and d12 stay near theirs} 3160 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 1060 0 0 {name=MRKS W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 1030 0 1 {name=lrks_1 lab=rk}
+C {devices/lab_pin.sym} 3080 1060 0 0 {name=lrks_2 lab=restart}
+C {devices/lab_pin.sym} 3120 1090 0 1 {name=lrks_3 lab=vss}
+C {devices/lab_pin.sym} 3120 1060 0 1 {name=lrks_4 lab=vss}
+T {ground-side switch of the restart sink} 3160 1050 0 0 0.2 0.2 {}

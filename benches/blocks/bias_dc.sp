@@ -34,9 +34,9 @@ Vm4 ib4m 0 {vm4}
 Xbias ib2 ib4 nb_in ia_ref nb_ref gb_in gb_ref ipu ib4m en en_b restart restart_b vdd 0 la_bias
 
 .control
-set nfet_01v8 = ( mi2_1 mi2_2 mw2_1 mw2_2 mi4_1 mic4_1 mi4_2 mic4_2 mm4_1 mmc4_1 mm4_2 mmc4_2 msm mf4_1 mf4_2 mf4_3 mf4_4 ms4 mw4 mfu msu1 msu2 )
+set nfet_01v8 = ( mi2_1 mi2_2 mw2_1 mw2_2 mi4_1 mic4_1 mi4_2 mic4_2 mm4_1 mmc4_1 mm4_2 mmc4_2 msm mf4_1 mf4_2 mf4_3 mf4_4 ms4 mfk msfk msfe msdk msgk mfu msu1 msu2 )
 set nfet_01v8_lvt = ( mc2_1 mc2_2 mwc2_1 mwc2_2 mfc4_1 mfc4_2 mfc4_3 mfc4_4 )
-set pfet_01v8 = ( md2_1 md2_2 mo2_1 md4_1 md4_2 md4_3 md4_4 ma_1 ma_2 mb_1 mgi_1 mgi_2 mgr_1 mgr_2 mdu mu mcu1 mcu2 )
+set pfet_01v8 = ( md2_1 md2_2 mo2_1 md4_1 md4_2 md4_3 md4_4 mdk ma_1 ma_2 mb_1 mgi_1 mgi_2 mgr_1 mgr_2 mgrk mdu mu mcu1 mcu2 )
 set pfet_outputs = ( mo2_1 ma_1 mb_1 mgi_1 mgr_1 mu )
 
 * sweep each output over its range

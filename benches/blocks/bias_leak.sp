@@ -33,7 +33,7 @@ let idd_na = -i(vdd)*1e9
 let ipu_leak_pa = i(vpu)*1e12
 let ib4m_leak_pa = -i(vm4)*1e12
 let warm_ib2_na = @m.xbias.xmd2_1.msky130_fd_pr__pfet_01v8[id]*2e9
-let warm_pg4_na = @m.xbias.xmw4.msky130_fd_pr__nfet_01v8[id]*1e9
+let warm_pg4_na = @m.xbias.xmd4_1.msky130_fd_pr__pfet_01v8[id]*4e9
 print idd_na warm_ib2_na warm_pg4_na ipu_leak_pa ib4m_leak_pa
 print v(nb_in) v(ia_ref) v(nb_ref) v(gb_in) v(gb_ref) v(xbias.pg2) v(xbias.pg4) v(xbias.pgu)
 .endc
