@@ -38,7 +38,7 @@ let pwr_na = -i(vdp)*1e9
 let header_na = v(vdd_seq)/90e6*1e9
 let gates_na = pwr_na - header_na
 let bias_na = -i(vdb)*1e9
-let warm_na = (@m.xbias.xmd2_1.msky130_fd_pr__pfet_01v8[id]*2 + @m.xbias.xmw4.msky130_fd_pr__nfet_01v8[id])*1e9
+let warm_na = (@m.xbias.xmd2_1.msky130_fd_pr__pfet_01v8[id]*2 + @m.xbias.xmd4_1.msky130_fd_pr__pfet_01v8[id]*4)*1e9
 let total_na = pwr_na + bias_na
 print pwr_na header_na gates_na bias_na warm_na total_na
 print v(en_a) v(en_b) v(restart) v(restart_b) v(ready) v(rst_n_seq) v(vdd_seq) v(restart_seq) v(ready_seq)
