@@ -199,3 +199,16 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1480 700 0 0 {name=RR18 L=500 model=res_hi
 C {devices/lab_pin.sym} 1480 670 0 1 {name=l552 lab=rr17}
 C {devices/lab_pin.sym} 1480 730 0 1 {name=l553 lab=rd}
 C {devices/lab_pin.sym} 1460 700 0 0 {name=l554 lab=vss}
+T {d5 held near the pin's level until the gate opens: this diode takes M5's restart current (2 Ib4)} 2260 240 0 0 0.2 0.2 {}
+T {and, ten times wider than the bench's load diode, sits at the level that the pin has at a few nA} 2260 270 0 0 0.2 0.2 {}
+T {(a 1/1 diode here left a 40 nA spike of 1 ns at the gate's opening, 10/1 none above the output)} 2260 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 300 0 0 {name=MPK W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 270 0 1 {name=l601 lab=vdd}
+C {devices/lab_pin.sym} 2220 330 0 1 {name=l602 lab=pk}
+C {devices/lab_pin.sym} 2180 300 0 0 {name=l603 lab=pk}
+C {devices/lab_pin.sym} 2220 300 0 1 {name=l604 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=MPKS W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 470 0 1 {name=l605 lab=pk}
+C {devices/lab_pin.sym} 2220 530 0 1 {name=l606 lab=d5}
+C {devices/lab_pin.sym} 2180 500 0 0 {name=l607 lab=rel}
+C {devices/lab_pin.sym} 2220 500 0 1 {name=l608 lab=vdd}
