@@ -163,6 +163,46 @@ Power-down current of the bias copies
    its own node. The follower bias outputs had no switch, and with the stages' gb clamps they
    drew 2 nA in power-down; nMOS switches now open them.
 
+Multiplier nodes driven away from their levels by restart
+   Restart pulled iref to ground through M19, the joined gates took ix with them, and M18
+   opened s1, so M11 and M12 ran fully on and s2 and d11 sat 0.5 V to 0.65 V below their
+   working levels. When restart ended the gates jumped by 1.1 V (tt) to 1.5 V (ff_hot) in
+   about 1 us, which lifted fb through MC11 to 1.81 V to 1.89 V and held M14 off for about
+   30 us. After the output opened, IOUT peaked at 265.3 nA and put 1.764 pC above 130 nA
+   (wakeup_fs at ff_hot). M18 and M19 now act in power-down only, and during restart a
+   switched nMOS (MRK, gate on la_out's diode) sinks about 2 Ib4 from the joined gates, which
+   is what M12 carries while they are joined, so iref, ix, fb, s2, d11 and d12 stay within
+   about 50 mV of their working levels (tt, 30 nA). wakeup_fs then peaks at 126.9 nA against
+   its final 126.0 nA at ff_hot, with no charge above 130 nA.
+
+Reference stage kicked too hard through restart
+   The first attempt above, with the header on through restart and M19 for power-down only
+   but no sink, left the joined gates 145 mV above iref's level at ff_hot, because the old
+   pg4 kick (MKPS, MKPE, MKPD) ran the reference stage 15 to 19 times high during restart
+   and Iref was near 0 there; IOUT then peaked at 541 nA. With the sink added and the kick
+   an Ib4 copy of about 3.4 times, Iref dipped when pg4 stepped back (258 nA). A clamp on pg4
+   from a replica diode and a follower, fed by a 1 nA copy, brought pg4 down too slowly
+   (334 nA and 358 nA), and releasing the old kick slowly on 0.2 pF let Iref sag by about 25%
+   while its bias fell (166 nA and a tail past 150 us). A diagnostic run with pg4 forced to
+   its level by an ideal source still peaked at 240 nA, which showed that the reference
+   stage's own start-up, with gb_ref rising on its 15 nA tail alone, was the limit. The kick
+   is now a restart-only diode (MDK) with a matching restart-only Ib4 sink (MFK), which
+   brings pg4 to its own level within 10 mV, and a restart-only boost of about nine times the
+   MGR tail (MGRK) brings the reference stage up before restart ends. With CK4 still on en_b
+   ib4 dipped about 30 mV at EN and every copy started late (196 nA); CK4, now 12 um by 12 um
+   on en, lifts ib4 towards its level at EN. All figures are wakeup_fs at ff_hot.
+
+Output spike when the output gate opens
+   While restart holds la_out's output gate open, M5 sinks the multiplier's restart current
+   from d5 and pulls it to ground, so opening the gate moved d5's charge into IOUT as a spike
+   of about 3 ns, 56 nA to 60 nA high at 3 nA (function at tt and ff_hot) although it carried
+   well under 1 fC. It was the IOUT peak that the benches printed at 3 nA. A switched pMOS
+   diode (MPK, MPKS) now takes M5's current until the gate opens and holds d5 near the pin's
+   level. A diode of 1/1, a copy of the bench's load, still left a 40 nA spike of 1 ns
+   (wakeup_bias at tt), because at zero current the pin sits above the load's level at
+   30 nA; the diode of 10/1 left none above the output's own overshoot (27.6 nA against a
+   final 23.4 nA).
+
 Sequencer
 ---------
 
@@ -200,6 +240,12 @@ Release delay on res_xhigh_po
    at ff_hot_lv and ff_rhigh its node ended at 14.9 V and restart_b at -1.1 V, and restart
    never fell. The delay now uses res_high_po units of L=500 (about 9 MOhm in all), the kind
    that la_pwr's reset delay uses, and those runs settle in 91 us and 107 us.
+
+Block benches naming a removed device
+   bias_dc, bias_leak and pwr_leak read the current of a warm pg4 device (MW4) that had been
+   removed from la_bias, so ngspice stopped on them. No row reads those benches and signoff run
+   leaves such benches out, so nothing in CI ran them (make blocks runs every block bench). They now read the IB4 diode MD4 and
+   list the restart devices that replaced the kick.
 
 Ringing on the model's settling currents
    The model bench first read the input loop's time constant from the ammeter in the Ix
