@@ -97,6 +97,45 @@ Multiplier ratio over Iref and Ix, three attempts
    level shift on every diode gate, which changes the ix and iref interface. At each corner's
    own Iref and Ix the error is 0.1% to 3.0%, and the row stays open.
 
+Input pin over-charged by the restart pull-up (open)
+   With 5 pF on IIN (wakeup_pin at ss_cold, 3 nA) the output settles 280.8 us after EN and READY
+   rises 25.8 us before it, because the restart pull-up lifts the pin to 1.069 V against an
+   operating level of about 0.85 V, and 3 nA removes the excess at 1.7 us a millivolt. After
+   the multiplier's restart repair the figure is 268.7 us with the pin at 1.00 V. The
+   pull-up pre-pays a charge that the log device MA takes from the pin once restart ends: MA's
+   gate, joined to MB's through restart, sits at the level that MB takes from the IB2 copy
+   and the two precharge currents MU2 and MU3 (about 25 nA at tt), so MA sinks 10 nA to 80 nA
+   for 5 us to 10 us after restart falls, 0.1 pC to 0.35 pC over the cases below. That
+   charge is fixed while the voltage that pays for it goes as 1 / C, so at ss_cold the 2 pF
+   supply ramp (startup_3n) needs the pin about 105 mV above its operating level when restart
+   ends and the 5 pF wake-up tolerates about 40 mV. Three attempts, each a copy of the
+   whole-IP deck (3 nA, RTL sequencer), did not close it:
+
+   1. An ideal source holding the pin at its 3 nA operating level (0.854 V) through restart
+      gave 229.5 us at ss_cold with 5 pF, as MA's sink after release left the pin 21 mV low
+      and the loop's tail took about 100 us to refill it; 19 mV above, 127.6 us. At tt the
+      same source 14 mV above gave 280 us, as the pin dipped 45 mV after release. Without MU3
+      the figure stayed at 229.4 us; with MU2 and MU3 both off the dip was gone but gb rose so
+      slowly that IOUT ran to 104 nA and had not settled at 300 us.
+   2. A follower pull-up from a replica stack, fading out at the operating level, with the hold
+      replica MH3 cut from 50/0.5 to 5/0.5 so that the hold level tracks the 3 nA operating
+      level within 12 mV over the corners: wakeup_pin at ss_cold settled in 117.3 us with READY
+      137.7 us later, but wakeup_pin at tt and ff_hot and startup_3n at ss_cold and tt read
+      300 us to 304 us, and the function bench at tt read 61.35 nA/dec, because the pull-up
+      no longer pre-paid MA's drag after release and MA pulled the pin down through MCA during
+      restart after a supply ramp. Replica stacks including a copy of MV were pinned by VDD at
+      ss_cold, and two-diode stacks at about 100 nA drifted 200 mV against the operating level
+      over the corners.
+   3. A clamp of nb to gb + |Vtp| during restart, to keep the B loop off its limit at ss_cold,
+      had no effect (startup_3n at ss_cold, 304 us), since |Vtp| at nanoamperes is about 1 V
+      there; startup_3n without MU2 and MU3 left the ib2 pin near 0 V.
+
+   The fix needs the B side's loop regulating at its 1 nA level when restart ends, so that MA
+   sinks no more than Iin, while the precharge currents still bring the IB2 chain up after a
+   supply ramp; the follower and the 5/0.5 hold replica of attempt 2 can then hold the pin.
+   wakeup_pin and wakeup_pin_ready_late stand in signoff/pending, and the datasheet gives the
+   pin capacitance that the wake-up holds with.
+
 Multiplier and bias
 -------------------
 
