@@ -234,9 +234,12 @@ The model follows the circuit's equations:
        most IxMaxNa
    * - Output
      - IOUT = Mirror MulGain BiasCopy IB4 (Ix / IrefNa)^MulExponent, at most OutMaxNa
-   * - Settling
-     - after restart Ix rises from 0 with a first-order lag whose time constant is
-       interpolated on log(IIN) between Tau3nUs, Tau30nUs and Tau300nUs
+   * - Wake-up
+     - from the output's release until the recovery starts, IOUT = Bump Ifinal
+       exp(-t / BumpTau); from the recovery's start, Delay after restart falls,
+       IOUT = Ifinal (1 - (1 + Spike + Tail) exp(-t / Rise) + Spike exp(-t / SpikeTau) +
+       Tail exp(-t / TailTau)), each parameter given at 3 nA, 30 nA and 300 nA (Rise3nUs,
+       Rise30nUs, Rise300nUs and so on) and interpolated on log(IIN)
    * - Timing
      - the sequencer's reset is released ResetUs after EN rises with VDD above 1.45 V, and
        IOUT is released ReleaseUs after restart falls
@@ -246,8 +249,10 @@ The model follows the circuit's equations:
 The model bench (``signoff sim signoff/logamp.toml model --corner C``) runs the blocks at the
 corner through the sign-off netlists: la_stage with la_core and la_bias in place at 3 nA, 30 nA
 and 300 nA with the reference stage, la_muldiv over a grid of Ix and Iref around the corner's
-own Iref, la_out over its input range and its release after restart, the input loop's settling
-after restart at 3 nA, 30 nA and 300 nA, and la_pwr's reset release. It fits the parameters and
+own Iref, la_out over its input range and its release after restart, la_pwr's reset release,
+and la_analog's IOUT through EN and restart at 3 nA, 30 nA and 300 nA (benches/model/wake.sp),
+with EN and restart on the edges that the model's own sequencer gives, so that the
+multiplier's and the output mirror's recovery is in the fit. It fits the parameters and
 writes them to ``params.svh`` in its run folder, as a parameter override list. Instantiate the
 model with the corner that your chip simulation runs at:
 
@@ -323,10 +328,18 @@ corner (model_agreement). It also runs the model from 300 pA to 1 uA at 0 C and 
 stretch row conformance_wide, and prints the same range on the transistors
 (circuit_conformance_wide_db) and the model's distance from them there (agreement_wide_pct).
 
+The wake-up fit reads the rise, the overshoot's peak and its tail from 0.5 us means of
+la_analog's IOUT, and then trims the time constant that decides the last exit from the band
+of 2.47 nA, so that the model settles when the transistors do at each input. The bench prints
+settle_circuit_us, settle_model_us and their difference settle_agreement_us at 3 nA (row
+model_settling, at most 10 us), which checks the model's equations and edges against the
+transistors through the same sequence. It does not test the law's shape away from the fitted
+inputs.
+
 The model does not model noise, supply rejection, the pin voltages, mismatch, the output
-overshoot after a supply ramp, the recovery from an input at 0, or the transistor-level
-timing of EN and CLK. Settling is first-order, fitted to the time at which the input loop
-enters a band of 10% of its step, which at 3 nA is the band of the wake-up row.
+overshoot after a supply ramp, the recovery from an input at 0, the wake-up with more than
+2 pF on IIN or with the bias currents starting at EN, or the transistor-level timing of EN and
+CLK.
 
 ``make model_sweep RUN=folder`` runs the model from 100 pA to 10 uA at each corner's
 parameters from a model bench run folder, and records the transfer and its error in

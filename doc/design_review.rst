@@ -218,8 +218,10 @@ Review of the repaired circuit
 
 A third review read the netlists, layout script, model and benches with la_core extracted,
 ran la_analog's operating points and wake-up transients, copies of the whole-IP wakeup deck
-and the model in Icarus. Findings 18 to 22 are open and stand for the next work on the
-wake-up; finding 23 is repaired.
+and the model in Icarus. Findings 18, 20, 21, 22 and 23 are repaired. Finding 19 is open:
+its rows stand in signoff/pending with three recorded attempts (doc/failures.rst, Input pin
+over-charged by the restart pull-up). The covering runs are in the clean-clone CI run of
+commit a862071 (README), on the schematics with la_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -232,28 +234,57 @@ wake-up; finding 23 is repaired.
    * - 18
      - Whole-IP wake-up at ff_hot and 300 nA: IOUT peaks at 265 nA and puts 1.76 pC above
        130 nA, as fb rises near VDD through restart and M14 stays off for about 30 us after.
-     - Open: every node that restart drives away from its working level held there.
-     - Open: wake-up at 300 nA at every corner with rows on the peak and the charge
+       At 3 nA the benches printed IOUT peaks of 70 nA to 81 nA, which were a spike of about
+       3 ns, well under 1 fC, when la_out's output gate opened onto d5 at 0 V.
+     - Restart no longer pulls iref to ground or opens s1 (M18 and M19 act in power-down
+       only); a restart-only sink of about 2 Ib4 on the joined gates (MRK, MRKS) holds iref,
+       ix, fb, s2, d11 and d12 within about 50 mV of their working levels. pg4 is brought to
+       its own level by a restart-only diode and Ib4 sink (MDK, MFK) in place of the kick
+       that ran the reference stage 15 to 19 times high, and a restart-only tail boost
+       (MGRK) starts the reference stage before restart ends. A switched diode (MPK, MPKS)
+       holds d5 near the pin's level until the output gate opens.
+     - wakeup_fs (300 nA, sequencer as RTL) at every corner, rows wakeup_fs_peak (at most
+       130 nA), wakeup_fs_output_charge (at most 0.1 pC) and wakeup_fs_ready_late; planted
+       fault restart_sink_off (wakeup_fs_peak)
    * - 19
      - With 5 pF on IIN the wake-up at ss_cold and 3 nA settles in 280.1 us and READY rises
        before the output is valid, as the restart pull-up lifts the pin above its operating level.
-     - Open: the pin precharged to no more than its operating level.
-     - Open: wake-up at ss_cold, 3 nA, 5 pF on IIN
+     - Open. The pull-up pre-pays a charge that MA takes from the pin after restart, since
+       MA's gate is joined through restart to MB's, which the precharge currents hold at
+       about 25 nA. The fix needs the B loop at its 1 nA level when restart ends.
+     - wakeup_pin (5 pF, ss_cold), rows wakeup_pin and wakeup_pin_ready_late, in
+       signoff/pending with their figures; the datasheet states the pin capacitance that
+       the wake-up holds with
    * - 20
      - IB2 and IB4 sink 16 nA in power-down; with them starting at EN the output peaks at
        75.8 nA against 23.2 nA.
-     - Open: the IB4 side set near its level at EN.
-     - Open: wake-up with IB2 and IB4 starting at EN at every corner; pd printing the bias pins' current
+     - The repairs of finding 18 set pg4, ib4m and fb at their levels through restart, and
+       CK4, now 12 um by 12 um on EN, lifts ib4 towards its level when EN rises. The 16 nA
+       into the bias pins stays, as a figure beside the supply current.
+     - wakeup_bias (IB2 and IB4 stepping on at EN) at every corner, rows wakeup_bias,
+       wakeup_bias_ready_once and wakeup_bias_ready_late, iout_peak_na printed; pd printing
+       ib2_pd_na, ib4_pd_na and ibias_pd_na
    * - 21
      - The model settles 30 us sooner than the transistors, as its time constant is fitted on
        the input stage alone.
-     - Open: settling fitted from IOUT of la_analog through a full EN and restart sequence.
-     - Open: a row comparing the model's settling with the transistors' at each corner
+     - The model's recovery is fitted on IOUT of la_analog through EN and restart at 3 nA,
+       30 nA and 300 nA, with the same edges as the model's own sequencer (benches/model/wake.sp),
+       as a rise, an overshoot and a tail after a delay, and a bump when the output opens.
+       The fit trims one time constant at each input so that the model settles when the
+       transistors do, so the row checks the model's implementation and edges against the
+       transistors, not the law's shape alone.
+     - model bench at every corner, row model_settling (settle_agreement_us, at most 10 us)
    * - 22
      - stage_dc biases s1 at VDD - 0.35 V where la_analog has VDD - 0.527 V at ss_cold and
        300 nA, so the tightest V_DS is read on a stand-in.
-     - Open: operating points printed from la_analog.
-     - Open: a row on the tightest V_DS of the signal path at every corner and crossing
+     - The operating points are read from la_analog at 3 nA and 300 nA (benches/analog_op.sp),
+       over the signal path's saturated devices; diode-connected devices are left out, as
+       their V_DS is their own V_GS (the top of the reference stage's self-cascode diode,
+       MP1C_ref, reads 55 mV at ff_hot). At ss, 1.6 V, 0 C with low resistors and 300 nA (not
+       a sign-off corner or crossing) MN2C_in has 97.4 mV, run once by signoff sim on the
+       schematics after the restart repairs.
+     - analog_op at every corner and crossing, rows signal_path_vds and signal_path_vds_crossing
+       (at least 100 mV)
    * - 23
      - The clean-clone CI took 3435 s against the specification's aim of 30 minutes: every
        whole-IP transient ran 1.01 ms with the gate-level sequencer, and a supply-ramp run

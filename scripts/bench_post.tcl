@@ -359,7 +359,10 @@ proc recovery_en_pulse {folder} {
 
 # Signal-path devices as drain and source nodes, each a name in the operating-point files
 # written by benches/analog_op.sp; vss reads 0 V. Saturation in weak inversion needs about
-# 4 U_T of V_DS, so the figure is the smallest |V_DS| of the list.
+# 4 U_T of V_DS, so the figure is the smallest |V_DS| of the list. Diode-connected devices
+# (M9, M10, M13, la_out's M3 and the top of each stage's self-cascode diode, MP1C) are left
+# out, since their V_DS is their own V_GS whatever the headroom: MP1C_ref reads 55 mV at
+# ff_hot and moves MP1's V_DS against MP2's by a few millivolts.
 proc signal_path_devices {} {
     set devices {}
     foreach {stage pins} {
@@ -369,7 +372,7 @@ proc signal_path_devices {} {
         set inside "xstage_$stage"
         foreach {device drain source} {
             MF pg ga  MCA ia da  MCB nb db  MS vdd ng  MFB gb fb  MV vs sv  MBS ng sv
-            MP1 q1 p1s  MP1C pg q1  MP2 q2 p2s  MP2C pn q2
+            MP1 q1 p1s  MP2 q2 p2s  MP2C pn q2
             MN1 r1 n1s  MN1C nm r1  MN2 r2 n2s  MN2C ix r2
         } {
             # the input stage ties MCB's gate to VDD, so there it is a closed switch
@@ -391,12 +394,12 @@ proc signal_path_devices {} {
     }
     lappend devices MA_in da_in vs_in  MB_in db_in vs_in  MA_ref da_ref vs_ref  MB_ref db_ref vs_ref
     foreach {device drain source} {
-        M9 iref s1  M10 ix s1  M11 d11 s2  M12 d12 s2  MC11 ib4m d11  MC12 im d12  M13 s0 s1  M14 s2 s3
+        M11 d11 s2  M12 d12 s2  MC11 ib4m d11  MC12 im d12  M14 s2 s3
     } {
         lappend devices $device [expr {[string match {[sd][0-9]*} $drain] ? "xmuldiv.$drain" : $drain}] \
             xmuldiv.$source
     }
-    lappend devices M3 xout.g xout.a1  M5 xout.d5 xout.a2  M4 xout.a1 vss  M6 xout.a2 vss
+    lappend devices M5 xout.d5 xout.a2  M4 xout.a1 vss  M6 xout.a2 vss
     # MM4 is left out: its cascode's gate is the IB4 diode's, so it sits at exactly the V_DS of
     # MI4 that it copies, about 80 mV at ss_cold, and copies without saturation
     lappend devices MO2 vdd nb_in  MA_bias vdd ia_ref  MB_bias vdd nb_ref  MMC4 xbias.dm4 xbias.cm4
