@@ -111,8 +111,8 @@ Operating conditions
      - devices, resistors and capacitors at tt, at ss with high passives, at ff with low
        passives; the crossings pair them the other way (doc/crossings.rst)
    * - Input source
-     - 100 GOhm and 2 pF or more
-     - as in every bench
+     - 100 GOhm or more, 2 pF to 2.5 pF on IIN for the wake-up row
+     - 100 GOhm and 2 pF in every bench, 5 pF in wakeup_pin
    * - Bias sources
      - 100 GOhm and 0.2 pF each, to VSS
      - as in every bench
@@ -369,6 +369,11 @@ has three recorded attempts and its analysis in doc/failures.rst:
 - muldiv_ratio_worst: the multiplier's ratio over its grid of Iref and Ix misses 2%, at every
   corner and crossing, because the lvt slope factor still moves with current density. At the
   currents that each corner actually uses, the error is 0.1% to 3.0%.
+- wakeup_pin and wakeup_pin_ready_late: with 5 pF on IIN the wake-up at ss_cold and 3 nA
+  takes longer than 200 us and READY rises before the output has settled (figures in the
+  results). The restart pull-up leaves the pin above its operating level, and the excess
+  charge is removed by the input current alone. Keep the pin's capacitance within the limit
+  given under Power-down and wake-up.
 
 The stretch row conformance_wide (300 pA to 1 uA on the model) is printed and gates nothing.
 With IB2 = 1 nA the output clips at 0 below about 1 nA, so the model and the transistors both

@@ -228,7 +228,16 @@ proc fit::settling_law {features final} {
 
 # Settling time (settle) or peak (peak) of the law of some features, read as the transistors'
 proc fit::law_figure {figure final release times band features} {
-    set values [fit::settling_response [fit::settling_law $features $final] $final $release $times]
+    # a time constant far below the peak's delay carries the amplitude back to the start past
+    # the range of a double; such a law is no candidate, so it reads as never settling and as
+    # an unbounded peak, which steers the search away from it
+    if {[catch {fit::settling_response [fit::settling_law $features $final] $final $release $times} \
+            values options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "ARITH"} {
+            return -options $options $values
+        }
+        return [expr {$figure eq "peak" ? 1.0 : [lindex $times end]}]
+    }
     if {$figure eq "peak"} {
         return [tcl::mathfunc::max {*}$values]
     }

@@ -196,6 +196,15 @@ test settling-recorded {la_analog at tt and 3 nA: the law settles and peaks with
         [format %.2f [dict get $law bump]] [expr {[tcl::mathfunc::max {*}$fitted] < 32e-9}]
 } -result {98.9 98.9 31.3 1 1.15 1}
 
+# a tail of 0.1 ns carried back 30 us from its peak overflows a double
+test law-figure-overflow {a law that overflows reads as never settling and as an unbounded peak} -body {
+    lassign [wake_response $spiked] times values
+    set features [dict create half_time 31e-6 rise 1e-6 peak_time 60e-6 excess 5e-9 \
+        tail_share 1.0 spike_share 0.0 tail_tau 0.1e-9 spike_tau 1e-6 creep 0.0]
+    list [fit::law_figure settle 23e-9 13e-6 $times 2.47e-9 $features] \
+        [fit::law_figure peak 23e-9 13e-6 $times 2.47e-9 $features]
+} -result {0.000215 1.0}
+
 test settling-unsettled {an output still outside the band at the end is an error} -body {
     lassign [wake_response [dict replace $spiked tail_tau 600e-6]] times values
     fit::settling $times $values 23e-9 13e-6 2.47e-9
