@@ -127,15 +127,16 @@ Operating conditions
 Results
 -------
 
-Every table in this section comes from the clean-clone CI run of commit 71aa9d0 (``.ci/run``
-with an empty HOME, started 2026-12-24 06:12 UTC), on the schematics with la_core extracted
+Every table in this section comes from the clean-clone CI run of commit bc3a397 (``.ci/run``
+with an empty HOME, started 2026-12-24 10:46 UTC), on the schematics with la_core extracted
 in signoff/logamp.toml, the extracted core alone in signoff/core.toml, and every leaf's
 schematic in signoff/crossings.toml. The table lists every row of the specification and the
 project's own rows, each with its
 limit, its worst figure over the corners that the row names and the corner where it lies. The
 status says whether the row was met and whether it was judged on the schematic with la_core
 extracted or on the model. Each bench prints the other corners as well. The whole-IP benches
-function, startup, startup_3n, startup_bias and startup_slow run the sequencer as its RTL in
+function, startup, startup_3n, startup_bias, startup_slow, wakeup_fs, wakeup_pin and
+wakeup_bias run the sequencer as its RTL in
 Icarus through ngspice's d_cosim, with kit cells on its pins; pd, power and wakeup run its
 gate-level netlist of kit cells, wakeup at its row's corner ss_cold alone.
 
@@ -165,8 +166,10 @@ Power-down and wake-up
 With EN low, series switches on the ground side open every branch from VDD, the output
 mirror is clamped, the input pin is held near its operating level, and the sequencer's rail
 is switched off by a pfet_01v8_hvt header. The IB2 and IB4 input devices stay on from the
-bias currents, so the slowest bias nodes are ready at wake-up. The supply current with EN low
-is given in the results (pd, and the leakage line of each leaf).
+bias currents, so the bench sources keep sinking 1.0 nA into IB2 and 15 nA into IB4 with EN
+low (pd bench, 16 nA at every corner), beside the supply current of the results. The
+wake-up also holds when the chip's reference powers down with the macro and its two currents
+step on with EN (wakeup_bias below).
 
 When EN rises the sequence at ss_cold, 1.6 V and 0 C with 3 nA in is:
 
@@ -177,18 +180,20 @@ When EN rises the sequence at ss_cold, 1.6 V and 0 C with 3 nA in is:
      - Event
    * - below 1 us
      - biases and the sequencer rail are on, restart is asserted, IIN is pulled up to its
-       hold level
+       hold level, and the multiplier's and the reference bias's nodes are held near their
+       working levels
    * - 4 us to 6 us
      - la_pwr releases the sequencer's reset, once its supply detector sees VDD above
        about 1.45 V
    * - 25 us to 45 us
      - restart ends on the fourth clock edge after the reset release
-   * - 12.8 us to 13.5 us after restart ends
-     - la_out's output gate opens (IOUT is 0 until then)
-   * - 133.8 us to 156.5 us
+   * - 13.3 us to 16.5 us after restart ends
+     - IOUT reaches half its 30 nA level behind la_out's output gate (ReleaseUs of the model
+       bench at tt, ss_cold and ff_hot; IOUT is 0 until the gate opens)
+   * - 105.9 us to 153.7 us
      - IOUT within 2.47 nA of its final value at 3 nA (function bench, with the sequencer's
-       RTL, at tt, ss_cold and ff_hot; wakeup bench, with the gate-level sequencer, 135.8 us at
-       ss_cold; CI run of the results)
+       RTL, at tt, ss_cold and ff_hot; wakeup bench, with the gate-level sequencer, 112.0 us at
+       ss_cold)
    * - 242 us to 270 us
      - READY rises on the clock edge after WAKE edges (WAKE = 24)
 
@@ -199,10 +204,44 @@ READY at least 55 us after the slowest wake-up of the results. If you stop CLK, 
 holds and READY waits for the missing edges. If EN falls at any time, READY falls and
 restart is asserted at once, and the next rising edge of EN starts the whole sequence again.
 
-IOUT is held at 0 until the output gate opens, and the function bench reads no charge above
-130 nA at any sign-off corner (nor does the wakeup bench at ss_cold). Once the gate opens,
-IOUT at 3 nA first overshoots to 75.8 nA at tt and 81.3 nA at ff_hot (33.1 nA at ss_cold)
-before it settles at about 23.5 nA. After a supply ramp with EN tied high the output overshoots
+The wake-up is shown with these conditions (schematics with la_core extracted, sequencer as
+RTL except in wakeup):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Bench
+     - Settling after EN
+     - IOUT peak after EN
+   * - 3 nA, 2 pF on IIN, biases on through power-down
+     - function at tt, ss_cold, ff_hot
+     - 134.6 us, 105.9 us, 153.7 us
+     - 27.98 nA, 30.75 nA, 31.43 nA (final 23.35 nA, 23.16 nA, 23.56 nA)
+   * - 300 nA, 2 pF on IIN
+     - wakeup_fs at tt, ss_cold, ff_hot
+     - 72.3 us, 89.6 us, 70.9 us
+     - 123.9 nA, 124.3 nA, 126.9 nA (final 123.7 nA, 121.8 nA, 126.0 nA), no charge above 130 nA
+   * - 3 nA, IB2 and IB4 stepping on at EN through 100 GOhm and 0.2 pF
+     - wakeup_bias at tt, ss_cold, ff_hot
+     - 122.3 us, 142.1 us, 139.6 us
+     - 27.64 nA, 31.41 nA, 29.63 nA
+   * - 3 nA, 5 pF on IIN
+     - wakeup_pin at ss_cold
+     - 268.7 us, **not met**, READY 13.7 us before the output has settled
+     - 38.38 nA
+
+The input pin's capacitance sets how long 3 nA takes to remove the charge that the restart
+pull-up leaves on it, so the wake-up row holds with up to 2.5 pF on IIN at every sign-off
+corner: with 2.5 pF at ff_hot the output settles in 184.0 us, with 3 pF in 188.9 us at tt and
+178.6 us at ss_cold but in 212.4 us at ff_hot, and with 4 pF in 237.6 us at tt and 224.8 us at
+ss_cold (signoff sim of wakeup_pin at commit a862071 with the added capacitance set to 0.5 pF,
+1 pF and 2 pF in place of 3 pF, schematics with la_core extracted). Keep the potentiostat's
+output and its wiring within 2.5 pF, or allow more time before the first sample.
+
+IOUT is held at 0 until the output gate opens, and no bench reads charge above 130 nA after EN
+rises. Once the gate opens, IOUT overshoots by 4.3 nA to 8.3 nA at 3 nA and by at most 2.5 nA at
+300 nA before it settles. After a supply ramp with EN tied high the output overshoots
 while the stages settle, before READY rises (startup prints the peak and the charge above
 130 nA). On a slow supply ramp the supply detector keeps the sequencer in reset and restart
 asserted until VDD has passed its threshold, so READY still rises once, after the output has
@@ -311,14 +350,45 @@ of the results (model bench, fitted on the schematics with la_core extracted):
      - 2998
      - 1701
      - 3001
-   * - Tau3nUs, Tau30nUs, Tau300nUs
-     - 39.2, 8.30, 4.18
-     - 26.1, 9.66, 10.4
-     - 47.9, 7.69, 4.15
+   * - Bump3n, Bump30n, Bump300n
+     - 0.326, 0.168, 0
+     - 0.36, 0.304, 0
+     - 0.301, 0.122, 0
+   * - BumpTau3nUs, BumpTau30nUs, BumpTau300nUs
+     - 6.32, 1.54, 1
+     - 27.6, 5.47, 1
+     - 4.12, 1.76, 1
+   * - Delay3nUs, Delay30nUs, Delay300nUs
+     - 38.9, 28.7, 14.3
+     - 49.4, 30.8, 15.3
+     - 29.5, 24, 11.7
+   * - Rise3nUs, Rise30nUs, Rise300nUs
+     - 4.8, 2.56, 5.83
+     - 6.28, 2.85, 3.45
+     - 4.32, 3.55, 6.2
+   * - Spike3n, Spike30n, Spike300n
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - SpikeTau3nUs, SpikeTau30nUs, SpikeTau300nUs
+     - 4.8, 2.56, 5.83
+     - 6.28, 2.85, 3.45
+     - 4.32, 3.55, 6.2
+   * - Tail3n, Tail30n, Tail300n
+     - 0.315, 0.387, 0
+     - 0.12, 0.661, 1.68e+04
+     - 0.488, 0.282, 0.0285
+   * - TailTau3nUs, TailTau30nUs, TailTau300nUs
+     - 55.8, 11.7, 5.83
+     - 52.6, 11.1, 3.45
+     - 58, 14.7, 11.2
    * - ResetUs, ReleaseUs
-     - 4.84, 13.47
-     - 5.89, 13.29
-     - 4.40, 12.76
+     - 4.84, 16.47
+     - 5.89, 13.30
+     - 4.40, 15.76
+
+At ss_cold and 300 nA the fit ends on a tail with the rise's own time constant, so Tail300n and
+the rise's term cancel into a first-order rise (doc/failures.rst).
 
 At ss_cold the input stage clips Ix at about 111 nA, so IOUT stops near 144 nA from about
 1 uA, as the range bench reads on the transistors. The model's defaults are round values
@@ -388,7 +458,7 @@ Plots
 -----
 
 The plots below were drawn by ``make plots`` and ``make model_sweep`` from the CI run of
-the results (commit 71aa9d0, folder build/signoff/logamp of its clean clone), except the
+the results (commit bc3a397, folder build/signoff/logamp of its clean clone), except the
 layout, which ``make layout_plot`` draws from the layout that the build writes. Each plot is
 drawn from the files of one sign-off run, and has a caption
 file next to it in doc/plots (its name with ``.txt``), which names the run folder, the bench,

@@ -293,6 +293,17 @@ Ringing on the model's settling currents
    time constant could be read. The settling deck now integrates with Gear, as the
    stage's own wake-up bench does.
 
+Model settling fit stopping on an overflow
+   The first wake-up fit of the model, once the multiplier's restart repair was in, stopped
+   at ss_cold with a domain error on the 300 nA wave (model bench in the CI run of commit
+   a862071): the search that trims the tail's time constant tried one far below the delay
+   from the recovery's start to the peak, and the tail's amplitude, carried back to the start,
+   overflowed. A law that overflows now reads as never settling and as an unbounded peak, so
+   the search passes it by; the fit at ss_cold then settles 0.66 us from the transistors at
+   3 nA (signoff sim of the model bench at ss_cold). At 300 nA, where the output overshoots by
+   about its band, the fit ends on a tail with the rise's own time constant, which cancels
+   into a first-order rise.
+
 Model grid read from its own label
    The first multiplier grid of the model bench printed its heading as "grid around
    Iref = ...", which the reader of the "grid Ix Iref Iout" lines took for a garbled point

@@ -102,23 +102,28 @@ supply ramp (startup_slow, 1.35 ms) need it.
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 71aa9d0 (`.ci/run` with an empty
-HOME, started 2026-12-24 06:12 UTC), on the schematics of the leaves with la_core simulated
+The figures below are from the clean-clone CI run of commit bc3a397 (`.ci/run` with an empty
+HOME, started 2026-12-24 10:46 UTC), on the schematics of the leaves with la_core simulated
 from its extracted layout, except where a row names the model. The datasheet
 (doc/datasheet.rst) holds every row with its bench and corner.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| conformance, 3 nA to 300 nA | at most 1.5 dB | 0.459 dB | ff_hot |
+| conformance, 3 nA to 300 nA | at most 1.5 dB | 0.460 dB | ff_hot |
 | function, whole IP at 3, 30 and 300 nA | at most 10% of 123.4 nA | 2.30% | ss_cold |
-| function_tt, whole-IP slope | 47.3 to 52.3 nA/dec | 50.11 nA/dec | tt |
-| slope_tempco, 0 C and 70 C against 27 C | at most 3% | 0.98% | ss_cold |
-| intercept_spread, mean +- 3 sigma of 30 samples | -4 dB to 4 dB | -0.66 dB to 2.02 dB | tt |
-| slope_spread, mean +- 3 sigma of 30 samples | 47.3 to 52.3 nA/dec | 45.7 to 54.9 nA/dec, **not met** | tt |
+| function_tt, whole-IP slope | 47.3 to 52.3 nA/dec | 50.10 nA/dec | tt |
+| slope_tempco, 0 C and 70 C against 27 C | at most 3% | 0.97% | ff_hot |
+| intercept_spread, mean +- 3 sigma of 30 samples | -4 dB to 4 dB | -0.64 dB to 2.12 dB | tt |
+| slope_spread, mean +- 3 sigma of 30 samples | 47.3 to 52.3 nA/dec | 45.0 to 56.0 nA/dec, **not met** | tt |
 | power at 30 nA | at most 4 uW | 1.14 uW | tt |
-| pd_current, supply current with EN low | at most 20 nA | 2.06 nA | ff_hot |
-| wakeup, EN to output within 2.47 nA at 3 nA | at most 200 us | 135.8 us | ss_cold |
-| startup, supply ramp at 30 nA | at most 200 us | 104.8 us | ff_hot |
+| pd_current, supply current with EN low | at most 20 nA | 2.10 nA (and 16 nA into IB2 and IB4, no row) | ff_hot |
+| wakeup, EN to output within 2.47 nA at 3 nA | at most 200 us | 112.0 us | ss_cold |
+| wakeup_fs_peak, IOUT peak of a wake-up at 300 nA | at most 130 nA | 126.9 nA, no charge above 130 nA | ff_hot |
+| wakeup_bias, wake-up with IB2 and IB4 stepping on at EN | at most 200 us | 142.1 us | ss_cold |
+| wakeup_pin, wake-up at 3 nA with 5 pF on IIN | at most 200 us | 268.7 us, **not met** | ss_cold |
+| signal_path_vds, smallest V_DS of the signal path | at least 100 mV | 103.0 mV | ss_cold |
+| model_settling, model against la_analog through EN and restart | at most 10 us | 1.26 us | tt (model) |
+| startup, supply ramp at 30 nA | at most 200 us | 110.4 us | ss_cold |
 | stability, phase margin of every loop | at least 45 deg | 65.7 deg (48.3 deg at the crossing ff_hot_lv) | tt |
 | model_agreement, model against transistors | at most 3% of 123.4 nA | 0.87% | ss_cold (model) |
 | conformance_wide, 300 pA to 1 uA (stretch, gates nothing) | at most 1.5 dB | 7.78 dB, not met | ff_hot, 70 C (model) |
@@ -126,25 +131,20 @@ from its extracted layout, except where a row names the model. The datasheet
 | seq_bench and seq_reset | 0 failures, 0 unknown outputs | 0 and 0 | RTL and model in Icarus |
 | seq_setup_slack, seq_hold_slack, seq_route | at least 0 ns, 0 violations | 7996.87 ns, 0.13 ns, 0 | OpenROAD, slow and fast |
 
-The three rows marked not met stand in signoff/pending with their analysis and three recorded
+The rows marked not met stand in signoff/pending with their analysis and three recorded
 attempts in doc/failures.rst, so `signoff run` ends in SIGNOFF OPEN for logamp and crossings
 and SIGNOFF PASS for core. The drawn core passes DRC and LVS (core.toml).
 
-That CI run took 643 s (10.7 minutes) on 8 cores, with 3431 s of user and 75 s of system CPU
-time (58 minutes in all), against the specification's aim of 30 minutes and the 100 minutes of
-CPU that a 2-core machine allows (/usr/bin/time around `.ci/run`; one other ngspice run of
-this project, at the lowest priority, shared the machine for nearly all of it). The longest single runs
-were startup_slow at tt and at ff_hot, 183 s each, and the gate-level wakeup at ss_cold,
-178 s (from the start of each run to its last log line). The planted faults took 155 s, the
-model bench 412 s of CPU over its nine runs (about 46 s each), seq_sim 0.32 s and seq_flow
-88.3 s of CPU (85.7 s wall). A second clean-clone run, of commit 2949383 with nothing else of
-this project on the machine, took 1036 s and 5668 s of CPU (94 minutes): every whole-IP run
-was about 1.8 times slower than in the first, although the startup run alone at tt ran near its earlier
-speed (67 s against 62 s), so the CPU time varies with the machine's state by more than half. startup_slow and
-power have since taken their time steps up to 1 us (doc/failures.rst, Sign-off time). The
-clean-clone run of commit a658c03, before the sequencer ran
-as its RTL and the runs were ended once their rows were decided, took 3435 s with 13258 s
-of CPU (doc/failures.rst, Sign-off time).
+That CI run took 956 s (15.9 minutes) on 8 cores, with 5848 s of user and 98 s of system CPU
+time (99 minutes in all), against the specification's aim of 30 minutes and the 100 minutes of
+CPU that a 2-core machine allows (/usr/bin/time around `.ci/run`, nothing else of this project
+running). The CI run of commit a862071 an hour before, with the same benches, took 713 s and
+4330 s of CPU (72 minutes) while two other ngspice runs of this project shared the machine, so
+the CPU time varies with the machine's state by more than a third and now sits near the
+2-core bound in the slower case. The longest single runs were the gate-level wakeup at ss_cold
+(293 s), startup_slow at ff_hot (209 s) and power at each corner (about 200 s); the planted
+faults took 254 s. The earlier runs of commits 71aa9d0 (643 s, 3506 s of CPU) and a658c03
+(3435 s, 13258 s of CPU) are described in doc/failures.rst, Sign-off time.
 
 ## Files
 
