@@ -142,7 +142,9 @@ running). The CI run of commit a862071 an hour before, with the same benches, to
 4330 s of CPU (72 minutes) while two other ngspice runs of this project shared the machine; it
 ended in SIGNOFF FAIL on the model fit at ss_cold and the V_DS row (doc/failures.rst, Model
 settling fit stopping on an overflow), which bc3a397 mends. The CPU time varies with the
-machine's state by more than a third and sits near the 2-core bound in the slower case. The longest single runs were the gate-level wakeup at ss_cold
+machine's state by more than a third and sits near the 2-core bound in the slower case. A repeat on
+commit 56a63c0, which changed this text alone, was green in 864 s with 4997 s of CPU (83
+minutes), and `make transfer` on that clone printed its table and exited 0 in 29 s. The longest single runs were the gate-level wakeup at ss_cold
 (293 s), startup_slow at ff_hot (209 s) and power at each corner (about 200 s); the planted
 faults took 254 s. The earlier runs of commits 71aa9d0 (643 s, 3506 s of CPU) and a658c03
 (3435 s, 13258 s of CPU) are described in doc/failures.rst, Sign-off time.
