@@ -186,6 +186,54 @@ proc pd {folder} {
     figure iout_pd_na [expr {[measure::window_mean $times $magnitude 50e-6 150e-6] * 1e9}]
 }
 
+# Supply current with EN low after EN has been high: averaged 50 us to 150 us after each fall
+# of EN, the first while restart is still asserted and the second once READY has risen
+proc pd_cycle {folder} {
+    set half [expr {[supply] / 2}]
+    set wave [waveform $folder {idd en ready restart}]
+    set times [dict get $wave time]
+    set en [dict get $wave en]
+    set falls {}
+    set after -1e99
+    while {[set fall [measure::crossing $times $en $half fall $after]] ne ""} {
+        lappend falls $fall
+        set after [expr {$fall + 1e-12}]
+    }
+    if {[llength $falls] != 2} {
+        error "EN falls [llength $falls] times, where the run needs two falls"
+    }
+
+    # each fall must be the case that its figure names, read 50 ns before EN's midpoint
+    lassign $falls first second
+    set restart_at_fall [level_before $times [dict get $wave restart] [expr {$first - 50e-9}]]
+    if {$restart_at_fall < $half} {
+        error "restart is low ([format %.3g $restart_at_fall] V) when EN first falls, so that pulse did not end inside restart"
+    }
+    set ready_at_fall [level_before $times [dict get $wave ready] [expr {$second - 50e-9}]]
+    if {$ready_at_fall < $half} {
+        error "READY is low ([format %.3g $ready_at_fall] V) when EN falls again, so the wake-up had not completed"
+    }
+
+    figure en_pulse_us [expr {($first - [measure::crossing $times $en $half rise]) * 1e6}]
+    foreach fall $falls name {idd_restart_na idd_ready_na} {
+        set current [measure::window_mean $times [dict get $wave idd] [expr {$fall + 50e-6}] [expr {$fall + 150e-6}]]
+        figure $name [expr {$current * 1e9}]
+    }
+}
+
+# last sample at or before a time
+proc level_before {times values time} {
+    set level ""
+    foreach sample $times value $values {
+        if {$sample > $time} break
+        set level $value
+    }
+    if {$level eq ""} {
+        error "no sample before [format %.4g $time] s"
+    }
+    return $level
+}
+
 # supply current of each leaf with EN low
 proc leakage {folder} {
     set leaves {stage_in stage_ref muldiv out bias pwr}
@@ -478,7 +526,8 @@ if {$folder eq ""} {
     }
     set folder $env(SIGNOFF_DIR)
 }
-set procedures {transfer transfer tempco tempco function function power power pd pd leakage leakage
+set procedures {transfer transfer tempco tempco function function power power pd pd pd_cycle pd_cycle
+    leakage leakage
     wakeup settle startup settle startup_3n settle startup_slow settle
     startup_bias settle wakeup_fs settle wakeup_pin settle wakeup_bias settle
     recovery_en_high recovery_en_high recovery_en_pulse recovery_en_pulse analog_op analog_op}

@@ -79,6 +79,36 @@ test pd-missing {a missing data file fails} -body {
     post pd no_such_case
 } -returnCodes error -match glob -result {*missing data file*}
 
+puts "EN low after EN has been high"
+
+# EN falls at 11.25 us and 450.25 us on the 0.5 us grid: 3 nA from 61.25 us to 161.25 us and
+# 7 nA from 500.25 us to 600.25 us, with 100 nA, 200 nA and 5 uA outside those windows
+test pd-cycle-known {each fall reads its own window, 3 nA inside restart and 7 nA after READY} -body {
+    set figures [post pd_cycle pd_cycle_known]
+    list [near [dict get $figures idd_restart_na] 3.0 0.01] [near [dict get $figures idd_ready_na] 7.0 0.01] \
+        [near [dict get $figures en_pulse_us] 1.0 0.01]
+} -result {1 1 1}
+
+test pd-cycle-not-ready {a second fall before READY has risen fails} -body {
+    post pd_cycle pd_cycle_not_ready
+} -returnCodes error -match glob -result {*READY is low*wake-up had not completed*}
+
+test pd-cycle-restart-ended {a first pulse that outlasts restart fails} -body {
+    post pd_cycle pd_cycle_restart_ended
+} -returnCodes error -match glob -result {*restart is low*did not end inside restart*}
+
+test pd-cycle-one-fall {a run cut off before the second fall fails} -body {
+    post pd_cycle pd_cycle_one_fall
+} -returnCodes error -match glob -result {*EN falls 1 times*}
+
+test pd-cycle-garbled {a garbled number fails} -body {
+    post pd_cycle pd_cycle_garbled
+} -returnCodes error -match glob -result {*not a number: 3.0O0e-09*}
+
+test pd-cycle-missing {a missing data file fails} -body {
+    post pd_cycle no_such_case
+} -returnCodes error -match glob -result {*missing data file*}
+
 puts "operating points of the signal path"
 
 # every |V_DS| 500 mV or more but M12 at 150 mV at one input and MN2C_in at 120 mV at the other
