@@ -135,8 +135,8 @@ project's own rows, each with its
 limit, its worst figure over the corners that the row names and the corner where it lies. The
 status says whether the row was met and whether it was judged on the schematic with la_core
 extracted or on the model. Each bench prints the other corners as well. The whole-IP benches
-function, startup, startup_3n, startup_bias, startup_slow, wakeup_fs, wakeup_pin and
-wakeup_bias run the sequencer as its RTL in
+function, startup, startup_3n, startup_bias, startup_slow, wakeup_fs, wakeup_pin,
+wakeup_bias and pd_cycle run the sequencer as its RTL in
 Icarus through ngspice's d_cosim, with kit cells on its pins; pd, power and wakeup run its
 gate-level netlist of kit cells, wakeup at its row's corner ss_cold alone.
 
@@ -163,13 +163,35 @@ benches, with the whole-IP benches run once by ``make crossings`` (doc/crossings
 Power-down and wake-up
 ----------------------
 
-With EN low, series switches on the ground side open every branch from VDD, the output
-mirror is clamped, the input pin is held near its operating level, and the sequencer's rail
-is switched off by a pfet_01v8_hvt header. The IB2 and IB4 input devices stay on from the
-bias currents, so the bench sources keep sinking 1.0 nA into IB2 and 15 nA into IB4 with EN
-low (pd bench, 16 nA at every corner), beside the supply current of the results. The
-wake-up also holds when the chip's reference powers down with the macro and its two currents
-step on with EN (wakeup_bias below).
+With EN low, series switches on the ground side open every branch from VDD except one
+kept-warm copy of IB2, the output mirror is clamped, the input pin is held near its operating
+level, and the sequencer's rail is switched off by a pfet_01v8_hvt header. The IB2 and IB4
+input devices stay on from the bias currents, so the bench sources keep sinking 1.0 nA into
+IB2 and 15 nA into IB4 with EN low (pd bench, 16 nA at every corner), beside the supply
+current of the results. The IB2 input pair is joined into a plain diode while EN is low, so
+the gates of the IB2 copies hold the level at which they sink IB2, whatever state EN
+interrupted, and the kept-warm copy draws only its working current.
+
+EN can therefore fall at any time. The supply current from 50 us to 150 us after EN falls
+reads, at ff_hot with 3 nA in (pd_cycle, rows pd_after_restart and pd_after_ready):
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN high before it falls
+     - Supply current
+   * - never (pd, 300 nA in, gate-level sequencer)
+     - 2.107 nA
+   * - 1 us, ending inside restart
+     - 1.972 nA
+   * - until READY has risen (280 us)
+     - 2.356 nA
+
+pd_cycle runs the sequencer's RTL, which leaves out the kit cells behind the header. The
+same deck with the gate-level sequencer read 3.213 nA and 3.599 nA, and with 300 nA in it read
+1.973 nA and 2.393 nA (signoff sim of pd_cycle at ff_hot, schematics with la_core extracted,
+on the tree of the CI run below). The wake-up also holds when the chip's reference powers
+down with the macro and its two currents step on with EN (wakeup_bias below).
 
 When EN rises the sequence at ss_cold, 1.6 V and 0 C with 3 nA in is:
 

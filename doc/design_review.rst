@@ -298,6 +298,11 @@ commit bc3a397 (README), on the schematics with la_core extracted.
        mismatch sample and planted fault of the run before kept, the gate-level wake-up rows at
        the wake-up row's corner ss_cold and their copies on the function bench, with the RTL, at
        every corner (README)
+   * - 24
+     - After EN had been high, g2 floated in power-down: 31.6 nA at ff_hot when EN fell inside
+       restart.
+     - MBFD joins g2 to the IB2 pin while EN is low.
+     - pd_cycle at ff_hot, rows pd_after_restart and pd_after_ready
 
 Planted faults
 --------------

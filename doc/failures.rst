@@ -242,6 +242,21 @@ Output spike when the output gate opens
    30 nA; the diode of 10/1 left none above the output's own overshoot (27.6 nA against a
    final 23.4 nA).
 
+Bias copy gates left floating by power-down
+   MBFS opened the only pull-down of the IB2 follower's output g2 when EN fell, so g2 kept
+   the level that it had then. When EN fell inside restart, where MU2 lifts the IB2 pin and
+   the follower drives g2 up, g2 stayed at about 0.76 V; after a completed wake-up the
+   follower still lifted it from 0.25 V to about 0.40 V as its bias opened. MI2 then held the
+   IB2 pin near 0 V, the follower stayed off and nothing discharged g2, so the kept-warm copy
+   MW2_1 drew current from VDD through the pg2 diodes: 31.61 nA after a 1 us EN pulse and
+   13.62 nA after READY had risen, against the specification's 20 nA (pd_cycle at ff_hot,
+   sequencer as RTL). pd and the leakage bench hold EN low from time 0, where g2 starts near
+   its working level, so they read about 2 nA and never saw it. A switch MBFD (0.42/1, gate
+   on en_b) now joins g2 to the IB2 pin while EN is low, so the input pair becomes a plain
+   diode and g2 sits where MI2 sinks IB2, whatever EN interrupted. The same runs read
+   1.97 nA and 2.36 nA. With IB4 off, as when the chip's reference powers down with the
+   macro, the warm copy's cascode MWC2_1 is off and the copy carries only leakage.
+
 Sequencer
 ---------
 

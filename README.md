@@ -77,14 +77,15 @@ The whole-IP benches (benches/*.sp at the top level) hold the macro's netlist wi
 around it: bias sources, the input pin's capacitance, EN and CLK through 1 kOhm, and a
 diode-connected pMOS as the next stage. function, startup, startup_3n, startup_bias,
 startup_slow, wakeup_fs (wake-up at 300 nA), wakeup_pin (wake-up at 3 nA with 5 pF on IIN),
-wakeup_bias (IB2 and IB4 stepping on at EN) and recovery_en_pulse run the sequencer as its
+wakeup_bias (IB2 and IB4 stepping on at EN), pd_cycle (EN low after a pulse that ends inside
+restart and after a completed wake-up) and recovery_en_pulse run the sequencer as its
 RTL in Icarus through ngspice's d_cosim, with kit cells at its pins
 (spice/wake_seq_rtl.spice); pd, power, the leakage bench and wakeup, at the wake-up row's
 corner ss_cold, run its gate-level netlist of kit cells. analog_op prints the operating
 points of the signal path from la_analog at 3 nA and 300 nA.
 Each transient ends once its rows are decided: 310 us for a wake-up or a 10 us supply ramp,
-longer where input steps (function, 570 us), the power average (power, 400 us) or the slow
-supply ramp (startup_slow, 1.35 ms) need it.
+longer where input steps (function, 570 us), the power average (power, 400 us), two EN pulses
+(pd_cycle, 601 us) or the slow supply ramp (startup_slow, 1.35 ms) need it.
 
 ## Pins
 
