@@ -138,7 +138,9 @@ extracted or on the model. Each bench prints the other corners as well. The whol
 function, startup, startup_3n, startup_bias, startup_slow, wakeup_fs, wakeup_pin,
 wakeup_bias and pd_cycle run the sequencer as its RTL in
 Icarus through ngspice's d_cosim, with kit cells on its pins; pd, power and wakeup run its
-gate-level netlist of kit cells, wakeup at its row's corner ss_cold alone.
+gate-level netlist of kit cells, wakeup at its row's corner ss_cold alone. Simulate the
+gate-level sequencer on transistors with ngspice's reltol at 1e-5, since at 1e-3 or 1e-4 its
+flip-flops can take wrong states on CLK edges of 10 ns and the count goes wrong.
 
 .. include:: results_logamp.rst
 
