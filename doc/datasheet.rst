@@ -127,8 +127,8 @@ Operating conditions
 Results
 -------
 
-Every table in this section comes from the clean-clone CI run of commit bc3a397 (``.ci/run``
-with an empty HOME, started 2026-12-24 10:46 UTC), on the schematics with la_core extracted
+Every table in this section comes from the clean-clone CI run of commit 62e3dbd (``.ci/run``
+with an empty HOME, started 2026-12-24 23:32 UTC), on the schematics with la_core extracted
 in signoff/logamp.toml, the extracted core alone in signoff/core.toml, and every leaf's
 schematic in signoff/crossings.toml. The table lists every row of the specification and the
 project's own rows, each with its
@@ -192,7 +192,7 @@ reads, at ff_hot with 3 nA in (pd_cycle, rows pd_after_restart and pd_after_read
 pd_cycle runs the sequencer's RTL, which leaves out the kit cells behind the header. The
 same deck with the gate-level sequencer read 3.213 nA and 3.599 nA, and with 300 nA in it read
 1.973 nA and 2.393 nA (signoff sim of pd_cycle at ff_hot, schematics with la_core extracted,
-on the tree of the CI run below). The wake-up also holds when the chip's reference powers
+on the tree of the CI run of the results). The wake-up also holds when the chip's reference powers
 down with the macro and its two currents step on with EN (wakeup_bias below).
 
 When EN rises the sequence at ss_cold, 1.6 V and 0 C with 3 nA in is:
@@ -214,7 +214,7 @@ When EN rises the sequence at ss_cold, 1.6 V and 0 C with 3 nA in is:
    * - 13.3 us to 16.5 us after restart ends
      - IOUT reaches half its 30 nA level behind la_out's output gate (ReleaseUs of the model
        bench at tt, ss_cold and ff_hot; IOUT is 0 until the gate opens)
-   * - 105.9 us to 153.7 us
+   * - 106.0 us to 153.6 us
      - IOUT within 2.47 nA of its final value at 3 nA (function bench, with the sequencer's
        RTL, at tt, ss_cold and ff_hot; wakeup bench, with the gate-level sequencer, 112.0 us at
        ss_cold)
@@ -240,20 +240,20 @@ RTL except in wakeup):
      - IOUT peak after EN
    * - 3 nA, 2 pF on IIN, biases on through power-down
      - function at tt, ss_cold, ff_hot
-     - 134.6 us, 105.9 us, 153.7 us
-     - 27.98 nA, 30.75 nA, 31.43 nA (final 23.35 nA, 23.16 nA, 23.56 nA)
+     - 134.5 us, 106.0 us, 153.6 us
+     - 27.98 nA, 30.74 nA, 31.43 nA (final 23.37 nA, 23.17 nA, 23.58 nA)
    * - 300 nA, 2 pF on IIN
      - wakeup_fs at tt, ss_cold, ff_hot
-     - 72.3 us, 89.6 us, 70.9 us
-     - 123.9 nA, 124.3 nA, 126.9 nA (final 123.7 nA, 121.8 nA, 126.0 nA), no charge above 130 nA
+     - 72.4 us, 89.2 us, 70.9 us
+     - 124.0 nA, 124.3 nA, 126.9 nA (final 123.7 nA, 121.8 nA, 126.0 nA), no charge above 130 nA
    * - 3 nA, IB2 and IB4 stepping on at EN through 100 GOhm and 0.2 pF
      - wakeup_bias at tt, ss_cold, ff_hot
-     - 122.3 us, 142.1 us, 139.6 us
-     - 27.64 nA, 31.41 nA, 29.63 nA
+     - 122.2 us, 142.1 us, 139.4 us
+     - 27.64 nA, 31.38 nA, 29.62 nA
    * - 3 nA, 5 pF on IIN
      - wakeup_pin at ss_cold
-     - 268.7 us, **not met**, READY 13.7 us before the output has settled
-     - 38.38 nA
+     - 268.6 us, **not met**, READY 13.6 us before the output has settled
+     - 38.37 nA
 
 The input pin's capacitance sets how long 3 nA takes to remove the charge that the restart
 pull-up leaves on it, so the wake-up row holds with up to 2.5 pF on IIN at every sign-off
@@ -264,7 +264,7 @@ ss_cold (signoff sim of wakeup_pin at commit a862071 with the added capacitance 
 output and its wiring within 2.5 pF, or allow more time before the first sample.
 
 IOUT is held at 0 until the output gate opens, and no bench reads charge above 130 nA after EN
-rises. Once the gate opens, IOUT overshoots by 4.3 nA to 8.3 nA at 3 nA and by at most 2.5 nA at
+rises. Once the gate opens, IOUT overshoots by 4.3 nA to 8.2 nA at 3 nA and by at most 2.5 nA at
 300 nA before it settles. After a supply ramp with EN tied high the output overshoots
 while the stages settle, before READY rises (startup prints the peak and the charge above
 130 nA). On a slow supply ramp the supply detector keeps the sequencer in reset and restart
@@ -347,9 +347,9 @@ of the results (model bench, fitted on the schematics with la_core extracted):
      - 1.0058
      - 0.9923
    * - OffsetNa
-     - -0.897
-     - -1.072
-     - -0.592
+     - -0.884
+     - -1.059
+     - -0.578
    * - IxMaxNa
      - 182.0
      - 111.0
@@ -359,53 +359,53 @@ of the results (model bench, fitted on the schematics with la_core extracted):
      - 0.9993
      - 1.0021
    * - MulGain
-     - 0.9979
-     - 1.0063
-     - 0.9897
+     - 0.9978
+     - 1.0062
+     - 0.9893
    * - MulExponent
      - 1.0016
      - 0.9898
      - 1.0153
    * - Mirror
      - 1.0004
-     - 1.0000
+     - 0.9999
      - 1.0007
    * - OutMaxNa
      - 2998
      - 1701
      - 3001
    * - Bump3n, Bump30n, Bump300n
-     - 0.326, 0.168, 0
-     - 0.36, 0.304, 0
-     - 0.301, 0.122, 0
+     - 0.326, 0.169, 0
+     - 0.359, 0.304, 0
+     - 0.301, 0.123, 0
    * - BumpTau3nUs, BumpTau30nUs, BumpTau300nUs
      - 6.32, 1.54, 1
-     - 27.6, 5.47, 1
+     - 27.7, 5.48, 1
      - 4.12, 1.76, 1
    * - Delay3nUs, Delay30nUs, Delay300nUs
      - 38.9, 28.7, 14.3
      - 49.4, 30.8, 15.3
      - 29.5, 24, 11.7
    * - Rise3nUs, Rise30nUs, Rise300nUs
-     - 4.8, 2.56, 5.83
-     - 6.28, 2.85, 3.45
-     - 4.32, 3.55, 6.2
+     - 4.81, 2.56, 5.84
+     - 6.29, 2.85, 3.46
+     - 4.33, 3.56, 6.2
    * - Spike3n, Spike30n, Spike300n
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
    * - SpikeTau3nUs, SpikeTau30nUs, SpikeTau300nUs
-     - 4.8, 2.56, 5.83
-     - 6.28, 2.85, 3.45
-     - 4.32, 3.55, 6.2
+     - 4.81, 2.56, 5.84
+     - 6.29, 2.85, 3.46
+     - 4.33, 3.56, 6.2
    * - Tail3n, Tail30n, Tail300n
-     - 0.315, 0.387, 0
-     - 0.12, 0.661, 1.68e+04
-     - 0.488, 0.282, 0.0285
+     - 0.314, 0.387, 0
+     - 0.119, 0.66, 1.61e+04
+     - 0.486, 0.281, 0.0282
    * - TailTau3nUs, TailTau30nUs, TailTau300nUs
-     - 55.8, 11.7, 5.83
-     - 52.6, 11.1, 3.45
-     - 58, 14.7, 11.2
+     - 55.8, 11.7, 5.84
+     - 52.5, 11.1, 3.46
+     - 58.1, 14.7, 11.2
    * - ResetUs, ReleaseUs
      - 4.84, 16.47
      - 5.89, 13.30
@@ -482,7 +482,7 @@ Plots
 -----
 
 The plots below were drawn by ``make plots`` and ``make model_sweep`` from the CI run of
-the results (commit bc3a397, folder build/signoff/logamp of its clean clone), except the
+the results (commit 62e3dbd, folder build/signoff/logamp of its clean clone), except the
 layout, which ``make layout_plot`` draws from the layout that the build writes. Each plot is
 drawn from the files of one sign-off run, and has a caption
 file next to it in doc/plots (its name with ``.txt``), which names the run folder, the bench,

@@ -221,7 +221,7 @@ ran la_analog's operating points and wake-up transients, copies of the whole-IP 
 and the model in Icarus. Findings 18, 20, 21, 22 and 23 are repaired. Finding 19 is open:
 its rows stand in signoff/pending with three recorded attempts (doc/failures.rst, Input pin
 over-charged by the restart pull-up). The covering runs are in the clean-clone CI run of
-commit bc3a397 (README), on the schematics with la_core extracted.
+commit 62e3dbd (README), on the schematics with la_core extracted.
 
 .. list-table::
    :header-rows: 1

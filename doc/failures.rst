@@ -445,3 +445,12 @@ Planted fault on a short run
    the patched copy reruns one 310 us gate-level wakeup (about 108 s) in place of three
    1.01 ms runs. A deck of la_pwr and the gate-level sequencer alone was not needed.
 
+
+CPU time over the 2-core bound on a slower machine
+   The clean-clone CI run of commit 62e3dbd took 2184 s and 13993 s of CPU (233 minutes)
+   against the 100 minutes that a 2-core machine allows, where the runs of the day before had
+   taken 72 to 99 minutes with one bench fewer. Every run on the machine was about four times
+   slower that day (make transfer 117 s against 29 s), and the old and new trees ran the same
+   bench in the same time side by side (README, Results), so pd_cycle (175 s) is not the
+   cause. The run had no margin before that, so the bound needs savings in the whole-IP runs
+   before more benches are added. Those savings are still open.

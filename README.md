@@ -103,32 +103,33 @@ longer where input steps (function, 570 us), the power average (power, 400 us), 
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit bc3a397 (`.ci/run` with an empty
-HOME, started 2026-12-24 10:46 UTC), on the schematics of the leaves with la_core simulated
+The figures below are from the clean-clone CI run of commit 62e3dbd (`.ci/run` with an empty
+HOME, started 2026-12-24 23:32 UTC), on the schematics of the leaves with la_core simulated
 from its extracted layout, except where a row names the model. The datasheet
 (doc/datasheet.rst) holds every row with its bench and corner.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | conformance, 3 nA to 300 nA | at most 1.5 dB | 0.460 dB | ff_hot |
-| function, whole IP at 3, 30 and 300 nA | at most 10% of 123.4 nA | 2.30% | ss_cold |
+| function, whole IP at 3, 30 and 300 nA | at most 10% of 123.4 nA | 2.29% | ss_cold |
 | function_tt, whole-IP slope | 47.3 to 52.3 nA/dec | 50.10 nA/dec | tt |
 | slope_tempco, 0 C and 70 C against 27 C | at most 3% | 0.97% | ff_hot |
-| intercept_spread, mean +- 3 sigma of 30 samples | -4 dB to 4 dB | -0.64 dB to 2.12 dB | tt |
-| slope_spread, mean +- 3 sigma of 30 samples | 47.3 to 52.3 nA/dec | 45.0 to 56.0 nA/dec, **not met** | tt |
+| intercept_spread, mean +- 3 sigma of 30 samples | -4 dB to 4 dB | -0.65 dB to 2.11 dB | tt |
+| slope_spread, mean +- 3 sigma of 30 samples | 47.3 to 52.3 nA/dec | 45.4 to 55.8 nA/dec, **not met** | tt |
 | power at 30 nA | at most 4 uW | 1.14 uW | tt |
-| pd_current, supply current with EN low | at most 20 nA | 2.10 nA (and 16 nA into IB2 and IB4, no row) | ff_hot |
+| pd_current, supply current with EN low | at most 20 nA | 2.11 nA (and 16 nA into IB2 and IB4, no row) | ff_hot |
+| pd_after_restart and pd_after_ready, supply current with EN low after a 1 us EN pulse inside restart and after a completed wake-up | at most 20 nA | 1.97 nA and 2.36 nA | ff_hot |
 | wakeup, EN to output within 2.47 nA at 3 nA | at most 200 us | 112.0 us | ss_cold |
 | wakeup_fs_peak, IOUT peak of a wake-up at 300 nA | at most 130 nA | 126.9 nA, no charge above 130 nA | ff_hot |
 | wakeup_bias, wake-up with IB2 and IB4 stepping on at EN | at most 200 us | 142.1 us | ss_cold |
-| wakeup_pin, wake-up at 3 nA with 5 pF on IIN | at most 200 us | 268.7 us, **not met** | ss_cold |
+| wakeup_pin, wake-up at 3 nA with 5 pF on IIN | at most 200 us | 268.6 us, **not met** | ss_cold |
 | signal_path_vds, smallest V_DS of the signal path | at least 100 mV | 103.0 mV | ss_cold |
-| model_settling, model against la_analog through EN and restart | at most 10 us | 1.26 us | tt (model) |
+| model_settling, model against la_analog through EN and restart | at most 10 us | 1.27 us | tt (model) |
 | startup, supply ramp at 30 nA | at most 200 us | 110.4 us | ss_cold |
 | stability, phase margin of every loop | at least 45 deg | 65.7 deg (48.3 deg at the crossing ff_hot_lv) | tt |
 | model_agreement, model against transistors | at most 3% of 123.4 nA | 0.87% | ss_cold (model) |
 | conformance_wide, 300 pA to 1 uA (stretch, gates nothing) | at most 1.5 dB | 7.78 dB, not met | ff_hot, 70 C (model) |
-| muldiv_ratio_worst, multiplier over its grid | at most 2% | 3.61% (3.73% at ff_hot_lv), **not met** | ff_hot |
+| muldiv_ratio_worst, multiplier over its grid | at most 2% | 3.66% (3.77% at ff_hot_lv), **not met** | ff_hot |
 | seq_bench and seq_reset | 0 failures, 0 unknown outputs | 0 and 0 | RTL and model in Icarus |
 | seq_setup_slack, seq_hold_slack, seq_route | at least 0 ns, 0 violations | 7996.87 ns, 0.13 ns, 0 | OpenROAD, slow and fast |
 
@@ -136,19 +137,20 @@ The rows marked not met stand in signoff/pending with their analysis and three r
 attempts in doc/failures.rst, so `signoff run` ends in SIGNOFF OPEN for logamp and crossings
 and SIGNOFF PASS for core. The drawn core passes DRC and LVS (core.toml).
 
-That CI run took 956 s (15.9 minutes) on 8 cores, with 5848 s of user and 98 s of system CPU
-time (99 minutes in all), against the specification's aim of 30 minutes and the 100 minutes of
-CPU that a 2-core machine allows (/usr/bin/time around `.ci/run`, nothing else of this project
-running). The CI run of commit a862071 an hour before, with the same benches, took 713 s and
-4330 s of CPU (72 minutes) while two other ngspice runs of this project shared the machine; it
-ended in SIGNOFF FAIL on the model fit at ss_cold and the V_DS row (doc/failures.rst, Model
-settling fit stopping on an overflow), which bc3a397 mends. The CPU time varies with the
-machine's state by more than a third and sits near the 2-core bound in the slower case. A repeat on
-commit 56a63c0, which changed this text alone, was green in 864 s with 4997 s of CPU (83
-minutes), and `make transfer` on that clone printed its table and exited 0 in 29 s. The longest single runs were the gate-level wakeup at ss_cold
-(293 s), startup_slow at ff_hot (209 s) and power at each corner (about 200 s); the planted
-faults took 254 s. The earlier runs of commits 71aa9d0 (643 s, 3506 s of CPU) and a658c03
-(3435 s, 13258 s of CPU) are described in doc/failures.rst, Sign-off time.
+That CI run took 2184 s (36.4 minutes) on 8 cores, with 13842 s of user and 151 s of system
+CPU time (233 minutes in all), against the specification's aim of 30 minutes and the 100
+minutes of CPU that a 2-core machine allows (/usr/bin/time around `.ci/run`, nothing else of
+this project running). It does not meet that bound on this machine. The machine ran about
+four times slower than on the day before: `make transfer` on the clone took 117 s, where the
+same command on the clone of commit 56a63c0 had taken 29 s, and the same bench on commit
+3accf50 and on 62e3dbd, run side by side, took the same time (transfer at tt, 27.0 s and
+26.6 s; wakeup_fs at tt, 207 s and 198 s). The previous clean-clone runs, 713 s to 956 s with
+4330 s to 5848 s of CPU (72 to 99 minutes), were already near the bound. pd_cycle, the one
+bench that 62e3dbd adds, ran for 175 s of the 2184 s. The longest single runs were the
+gate-level wakeup at ss_cold (630 s), startup_slow at each corner (481 s to 506 s) and power at
+each corner (391 s to 462 s), and the planted faults took 462 s. The earlier runs of commits
+71aa9d0 (643 s, 3506 s of CPU) and a658c03 (3435 s, 13258 s of CPU) are described in
+doc/failures.rst, Sign-off time.
 
 ## Files
 
