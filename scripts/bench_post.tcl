@@ -205,11 +205,11 @@ proc pd_cycle {folder} {
 
     # each fall must be the case that its figure names, read 50 ns before EN's midpoint
     lassign $falls first second
-    set restart_at_fall [level_before $times [dict get $wave restart] [expr {$first - 50e-9}]]
+    set restart_at_fall [lindex [dict get [before $wave [expr {$first - 50e-9}]] restart] end]
     if {$restart_at_fall < $half} {
         error "restart is low ([format %.3g $restart_at_fall] V) when EN first falls, so that pulse did not end inside restart"
     }
-    set ready_at_fall [level_before $times [dict get $wave ready] [expr {$second - 50e-9}]]
+    set ready_at_fall [lindex [dict get [before $wave [expr {$second - 50e-9}]] ready] end]
     if {$ready_at_fall < $half} {
         error "READY is low ([format %.3g $ready_at_fall] V) when EN falls again, so the wake-up had not completed"
     }
@@ -219,19 +219,6 @@ proc pd_cycle {folder} {
         set current [measure::window_mean $times [dict get $wave idd] [expr {$fall + 50e-6}] [expr {$fall + 150e-6}]]
         figure $name [expr {$current * 1e9}]
     }
-}
-
-# last sample at or before a time
-proc level_before {times values time} {
-    set level ""
-    foreach sample $times value $values {
-        if {$sample > $time} break
-        set level $value
-    }
-    if {$level eq ""} {
-        error "no sample before [format %.4g $time] s"
-    }
-    return $level
 }
 
 # supply current of each leaf with EN low
