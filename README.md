@@ -146,7 +146,10 @@ same command on the clone of commit 56a63c0 had taken 29 s, and the same bench o
 3accf50 and on 62e3dbd, run side by side, took the same time (transfer at tt, 27.0 s and
 26.6 s; wakeup_fs at tt, 207 s and 198 s). The previous clean-clone runs, 713 s to 956 s with
 4330 s to 5848 s of CPU (72 to 99 minutes), were already near the bound. pd_cycle, the one
-bench that 62e3dbd adds, ran for 175 s of the 2184 s. The longest single runs were the
+bench that 62e3dbd adds, ran for 175 s of the 2184 s. A repeat on commit 4d98a3e, which
+changes only a helper of the pd_cycle post script, was green in 1945 s with 13133 s of user
+and 143 s of system CPU (221 minutes), with the same pd_cycle figures, and `make transfer` on
+that clone exited 0 in 84 s. The longest single runs were the
 gate-level wakeup at ss_cold (630 s), startup_slow at each corner (481 s to 506 s) and power at
 each corner (391 s to 462 s), and the planted faults took 462 s. The earlier runs of commits
 71aa9d0 (643 s, 3506 s of CPU) and a658c03 (3435 s, 13258 s of CPU) are described in
